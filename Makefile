@@ -1,0 +1,37 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+PYTHON ?= .venv/bin/python
+KITS := sky130
+CONFIGS := $(foreach kit,$(KITS),signoff/comparator_$(kit).toml)
+SAMPLES ?= 200
+
+.PHONY: setup netlist gds signoff test mc
+
+setup: .venv/.installed
+
+.venv/.installed: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet -e .
+	touch $@
+
+netlist: setup
+	$(PYTHON) -m rotrim.block.comparator sky130 sg13g2
+
+gds: setup
+	$(foreach kit,$(KITS),$(PYTHON) -m rotrim.block.comparator_layout $(kit) &&) true
+
+signoff: gds
+	mkdir -p build
+	@status=0; \
+	for config in $(CONFIGS); do \
+		signoff run $$config | tee build/signoff_$$(basename $$config .toml).txt || status=1; \
+	done; \
+	exit $$status
+
+test: setup
+	$(PYTHON) -m pytest -q
+	$(MAKE) signoff
+
+mc: gds
+	$(foreach config,$(CONFIGS),signoff sim $(config) cal --samples $(SAMPLES) &&) true
