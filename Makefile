@@ -2,6 +2,8 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 PYTHON ?= .venv/bin/python
 KITS := sky130
+# kits whose comparator layout is drawn (none yet: only the SKY130 device generator exists)
+LAYOUT_KITS :=
 CONFIGS := $(foreach kit,$(KITS),signoff/comparator_$(kit).toml)
 SAMPLES ?= 200
 
@@ -19,7 +21,7 @@ netlist: setup
 	$(PYTHON) -m rotrim.block.comparator sky130 sg13g2
 
 gds: setup
-	$(foreach kit,$(KITS),$(PYTHON) -m rotrim.block.comparator_layout $(kit) &&) true
+	$(foreach kit,$(LAYOUT_KITS),$(PYTHON) -m rotrim.block.comparator_layout $(kit) &&) true
 
 signoff: gds
 	mkdir -p build
