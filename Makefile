@@ -2,8 +2,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 PYTHON ?= .venv/bin/python
 KITS := sky130
-# kits whose comparator layout is drawn (none yet: only the SKY130 device generator exists)
-LAYOUT_KITS :=
+LAYOUT_KITS := sky130
 CONFIGS := $(foreach kit,$(KITS),signoff/comparator_$(kit).toml)
 SAMPLES ?= 200
 

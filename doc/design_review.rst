@@ -63,3 +63,50 @@ issue that builds it is named.
      - breaks CI
      - Error taken over the transistor-level trim span
      - model_tracking row; not built yet
+
+Second review
+-------------
+
+A second reading of the plan gave five cases, none of them simulated when they were raised.
+Each rests on a part that the first landings do not have yet (trim nodes, pump, hold bench,
+trim store), so each stands in ``signoff/pending`` under the row that will show it, and the
+shortest run that shows it is named here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Case
+     - Fix in the plan
+     - Run that must show it
+   * - C1
+     - A refresh moves charge between TP and TN only, so a drift of both nodes in the same
+       direction is never corrected and the trim pair turns off after tens of milliseconds
+     - A full calibration at least every T_full, from the drift that a refresh still corrects
+       (dTCM) and the common-mode drift rate at 85 C
+     - cal bench refresh from +dTCM and -dTCM inside ``cal.residual_mv``, and
+       ``hold.cm_drift_mv`` (issue 3); not built yet
+   * - C2
+     - Rows 1 to 6 of the trim store are never written, so no more than one cell opposes a
+       read, where a full array can have seven
+     - Rows 1 to 6 all ones in one pass and all zeros in a second; the trimmed array keeps the
+       other rows' read devices at their worst gate level
+     - ``rw.errors`` and the ``trim`` bench (trim store issue); not built yet
+   * - C3
+     - The trim is right only at the input common mode it was calibrated at, because gm_input
+       follows VCM while gm_trim follows VTRIM
+     - VTRIM tied to the input's common-mode reference, a stated calibration range and a
+       stated move of +-dVCM after calibration
+     - ``cal.residual_mv`` at both ends of the common-mode range and at +-dVCM (issue 3); not
+       built yet
+   * - C4
+     - Pump packets that depend on the node's distance to a rail make steps unequal near the
+       ends, so a programmed offset near an end can miss by more than the residual limit
+     - The protocol is also run with the input held 2 mV inside each measured end
+     - programmed-offset case inside ``cal.residual_mv`` (issue 3); not built yet
+   * - C5
+     - With CLK parked high the trim devices see their full gate voltage, which on SG13G2
+       tunnels several times the droop budget
+     - The hold is run once with CLK parked low and once parked high, and the larger change is
+       the droop
+     - ``hold.droop_mv`` on both kits (issues 3 and 4); not built yet

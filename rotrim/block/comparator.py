@@ -12,24 +12,28 @@ KITS = ("sky130", "sg13g2")
 # schematic; the layout may split a width into equal fingers, which LVS merges.
 SIZES = {
     "sky130": {
-        "clock_n1": (0.5, 0.15), "clock_p1": (1.0, 0.15),
-        "clock_n2": (1.5, 0.15), "clock_p2": (3.0, 0.15),
+        "clock_n1": (0.42, 0.15), "clock_p1": (0.42, 0.15),
+        "clock_n2": (0.42, 0.15), "clock_p2": (0.84, 0.15),
         "tail": (2.0, 0.15),
-        "input": (4.0, 0.3),
+        "input": (2.0, 0.3),
         "trim": (0.5, 0.3),
-        "latch_n": (1.0, 0.15), "latch_p": (1.0, 0.15),
-        "reset": (0.5, 0.15),
-        "nand_n": (1.0, 0.15), "nand_p": (0.5, 0.15),
+        "latch_n": (0.5, 0.15), "latch_p": (0.42, 0.15),
+        "reset": (0.42, 0.15),
+        "buffer_n1": (0.42, 0.15), "buffer_p1": (0.42, 0.15),
+        "buffer_n2": (0.42, 0.15), "buffer_p2": (0.42, 0.15),
+        "nand_n": (0.42, 0.15), "nand_p": (0.42, 0.15),
     },
     "sg13g2": {
-        "clock_n1": (0.5, 0.13), "clock_p1": (1.0, 0.13),
-        "clock_n2": (1.5, 0.13), "clock_p2": (3.0, 0.13),
+        "clock_n1": (0.42, 0.13), "clock_p1": (0.42, 0.13),
+        "clock_n2": (0.42, 0.13), "clock_p2": (0.84, 0.13),
         "tail": (2.0, 0.13),
-        "input": (4.0, 0.26),
+        "input": (2.0, 0.26),
         "trim": (0.5, 0.26),
-        "latch_n": (1.0, 0.13), "latch_p": (1.0, 0.13),
-        "reset": (0.5, 0.13),
-        "nand_n": (1.0, 0.13), "nand_p": (0.5, 0.13),
+        "latch_n": (0.5, 0.13), "latch_p": (0.42, 0.13),
+        "reset": (0.42, 0.13),
+        "buffer_n1": (0.42, 0.13), "buffer_p1": (0.42, 0.13),
+        "buffer_n2": (0.42, 0.13), "buffer_p2": (0.42, 0.13),
+        "nand_n": (0.42, 0.13), "nand_p": (0.42, 0.13),
     },
 }
 
@@ -68,7 +72,8 @@ def build(kit):
         if name in ("VDD", "VSS"):
             direction = h.Inout
         net[name] = module.add(direction(name=name))
-    for name in ("clock_bar", "clock", "tail", "int_p", "int_n", "lat_p", "lat_n", "nand_p_mid", "nand_n_mid"):
+    for name in ("clock_bar", "clock", "tail", "int_p", "int_n", "lat_p", "lat_n", "inv_p", "inv_n", "buf_p", "buf_n",
+                 "nand_p_mid", "nand_n_mid"):
         net[name] = module.add(h.Signal(name=name))
 
     def nmos(name, size, d, g, s):
@@ -102,16 +107,30 @@ def build(kit):
     pmos("mrst_ip", "reset", "int_p", "clock", "VDD")
     pmos("mrst_in", "reset", "int_n", "clock", "VDD")
 
+    # LATCH BUFFERS
+    # Two inverters keep the SR latch off the latch nodes. A NAND input loaded straight onto
+    # lat_p or lat_n has a gate charge that follows the decision it holds, which gave the
+    # trip point about 14 mV of hysteresis; each inverter here starts every evaluation from
+    # the same state, because reset lifts both latch nodes.
+    nmos("mbuf_n1p", "buffer_n1", "inv_p", "lat_p", "VSS")
+    pmos("mbuf_p1p", "buffer_p1", "inv_p", "lat_p", "VDD")
+    nmos("mbuf_n2p", "buffer_n2", "buf_p", "inv_p", "VSS")
+    pmos("mbuf_p2p", "buffer_p2", "buf_p", "inv_p", "VDD")
+    nmos("mbuf_n1n", "buffer_n1", "inv_n", "lat_n", "VSS")
+    pmos("mbuf_p1n", "buffer_p1", "inv_n", "lat_n", "VDD")
+    nmos("mbuf_n2n", "buffer_n2", "buf_n", "inv_n", "VSS")
+    pmos("mbuf_p2n", "buffer_p2", "buf_n", "inv_n", "VDD")
+
     # SR LATCH
-    # lat_p falls when INP wins, which sets OUTP. The falling latch node drives the
-    # transistor next to the output, so the late input sees the short path.
-    pmos("mnand_pa", "nand_p", "OUTP", "lat_p", "VDD")
+    # buf_p falls when INP wins, which sets OUTP. The falling input drives the transistor
+    # next to the output, so the late input sees the short path.
+    pmos("mnand_pa", "nand_p", "OUTP", "buf_p", "VDD")
     pmos("mnand_pb", "nand_p", "OUTP", "OUTN", "VDD")
-    nmos("mnand_na", "nand_n", "OUTP", "lat_p", "nand_p_mid")
+    nmos("mnand_na", "nand_n", "OUTP", "buf_p", "nand_p_mid")
     nmos("mnand_nb", "nand_n", "nand_p_mid", "OUTN", "VSS")
-    pmos("mnand_qa", "nand_p", "OUTN", "lat_n", "VDD")
+    pmos("mnand_qa", "nand_p", "OUTN", "buf_n", "VDD")
     pmos("mnand_qb", "nand_p", "OUTN", "OUTP", "VDD")
-    nmos("mnand_ma", "nand_n", "OUTN", "lat_n", "nand_n_mid")
+    nmos("mnand_ma", "nand_n", "OUTN", "buf_n", "nand_n_mid")
     nmos("mnand_mb", "nand_n", "nand_n_mid", "OUTP", "VSS")
     return module
 

@@ -1,5 +1,8 @@
 import klayout.db as db
 
+NAME = "sky130"
+DBU = 0.001
+
 # LAYERS
 LAYERS = {
     "nwell": (64, 20),
@@ -31,10 +34,6 @@ MCON_SPACE = 190              # ct.2
 VIA1 = 150
 VIA1_ENCLOSURE = 55           # via.4a, m2.4
 VIA1_END_ENCLOSURE = 85       # via.5a, m2.5
-VIA2 = 200
-VIA2_ENCLOSURE = 40
-VIA2_END_ENCLOSURE = 85
-MET3_VIA2_ENCLOSURE = 65
 DIFF_CONTACT_ENCLOSURE = 60   # licon.5c
 TAP_CONTACT_ENCLOSURE = 120   # licon.7
 POLY_CONTACT_ENCLOSURE = 50   # licon.8
@@ -46,10 +45,22 @@ IMPLANT_ENCLOSURE = 125       # nsd.5a, psd.5a
 NWELL_ENCLOSURE = 180         # diff/tap.8, diff/tap.10
 DIFF_SPACE = 270              # diff/tap.3
 MET1_LINE = 2 * VIA1_ENCLOSURE + VIA1
-COLUMN_PITCH = 400            # contact column to gate column, so met1 lines keep 140
+COLUMN_PITCH = 400            # contact column to gate column
 GATE_CONTACT_GAP = 300        # diffusion to gate licon, above licon.9 and licon.14
 TAP_HEIGHT = 300
 TAP_GAP = 270                 # device diffusion to tap strip
+TRACK_WIDTH = 2 * VIA1_ENCLOSURE + VIA1
+TRACK_PITCH = 400             # met2 keeps 140
+MET1_SPACE = 140              # m1.2
+MET2_SPACE = 140              # m2.2
+MIN_TRACK = 1000
+STUB_END = VIA1 // 2 + VIA1_END_ENCLOSURE
+LINE_WIDTH = CONTACT          # li1 lines from the devices to the tracks
+LINE_SPACE = 170              # li.3
+LINE_END = CONTACT // 2       # ct.4, li1 covers the mcon
+PAD_HALF = VIA1 // 2 + VIA1_END_ENCLOSURE
+RAIL_WIDTH = 480
+MAX_FINGER = 1000             # widest finger drawn; wider devices are split
 
 
 def layer(layout, name):
@@ -77,7 +88,13 @@ def contact_centres(start, stop, size, space):
     return [first + i * (size + space) for i in range(count)]
 
 
-# VIAS
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = DBU
+    return layout
+
+
+# VIAS AND WIRES
 def mcon(cell, x, y):
     square(cell, "mcon", x, y, CONTACT)
 
@@ -86,13 +103,17 @@ def via1(cell, x, y):
     square(cell, "via1", x, y, VIA1)
 
 
-def via2(cell, x, y):
-    square(cell, "via2", x, y, VIA2)
-    half = VIA2 // 2
-    box(cell, "met2", x - half - VIA2_END_ENCLOSURE, y - half - VIA2_ENCLOSURE,
-        x + half + VIA2_END_ENCLOSURE, y + half + VIA2_ENCLOSURE)
-    box(cell, "met3", x - half - MET3_VIA2_ENCLOSURE, y - half - MET3_VIA2_ENCLOSURE,
-        x + half + MET3_VIA2_ENCLOSURE, y + half + MET3_VIA2_ENCLOSURE)
+def stub(cell, x, start, stop):
+    """An li1 line at x from start to stop (either order)."""
+    low, high = sorted((start, stop))
+    box(cell, "li1", x - LINE_WIDTH // 2, low, x + LINE_WIDTH // 2, high)
+
+
+def landing(cell, x, y):
+    """From an li1 line up to a met2 track: mcon, a met1 pad and via1."""
+    mcon(cell, x, y)
+    box(cell, "met1", x - MET1_LINE // 2, y - PAD_HALF, x + MET1_LINE // 2, y + PAD_HALF)
+    via1(cell, x, y)
 
 
 # PINS
@@ -102,85 +123,106 @@ def pin(cell, metal, name, left, bottom, right, top):
     cell.shapes(layer(cell.layout(), metal + "_label")).insert(label)
 
 
-# TRANSISTOR
-class Mos:
-    """A drawn transistor: its cell and, in cell coordinates, the met1 lines of each terminal."""
+# DEVICE STRIP
+class Strip:
+    """A drawn diffusion strip: its cell and, in cell coordinates, where its li1 lines end.
 
-    def __init__(self, cell, columns, gate, width, top):
+    Every source or drain column carries li1 from column_bottom to column_top, and every gate
+    an li1 pad from its contact up to pad_top, above the diffusion."""
+
+    def __init__(self, cell, width, right, columns, gates, column_bottom, column_top, pad_top):
         self.cell = cell
-        self.columns = columns  # x of each source/drain line, source first
-        self.gate = gate        # x of the gate line
         self.width = width
-        self.top = top          # top of the gate pad
+        self.right = right
+        self.columns = columns  # (net, x) of each column
+        self.gates = gates      # (net, x) of each gate that is not tied to a column
+        self.column_bottom = column_bottom
+        self.column_top = column_top
+        self.pad_top = pad_top
 
 
-def mos(layout, kind, width, length, fingers=1):
-    """Fingers of `width` nm each along x, gates up from the diffusion, source in column 0."""
-    name = f"{kind}fet_w{width}_l{length}_f{fingers}"
-    existing = layout.cell(name)
-    cell = existing or layout.create_cell(name)
+def strip(layout, kind, width, length, columns, gates, ties=None):
+    """A diffusion of `width` nm with len(gates) gates of `length` nm along x.
+
+    `columns` names the net of each source or drain column, left to right, and `gates` the net
+    of each gate. The diffusion sits on y = 0 and every gate has its own contact above it, so
+    neighbouring gates may carry different nets (an interdigitated pair). `ties` maps a gate
+    index to "left" or "right": that gate is strapped in li1 to the column on that side."""
+    assert len(columns) == len(gates) + 1
+    ties = ties or {}
+    name = f"{kind}fet_w{width}_l{length}_f{len(gates)}"
+    if ties:
+        name += "_tie" + "".join(f"{index}{side[0]}" for index, side in sorted(ties.items()))
     edge = CONTACT // 2 + DIFF_CONTACT_ENCLOSURE
-    columns = [edge + 2 * COLUMN_PITCH * i for i in range(fingers + 1)]
-    gates = [column + COLUMN_PITCH for column in columns[:-1]]
-    right = columns[-1] + edge
+    xs = [edge + 2 * COLUMN_PITCH * i for i in range(len(columns))]
+    gate_xs = [x + COLUMN_PITCH for x in xs[:-1]]
+    right = xs[-1] + edge
     gate_licon = width + GATE_CONTACT_GAP
     pad_bottom = gate_licon - POLY_CONTACT_END_ENCLOSURE
     pad_top = gate_licon + CONTACT + POLY_CONTACT_END_ENCLOSURE
     li_pad_bottom = gate_licon - LI_END_ENCLOSURE
     li_pad_top = gate_licon + CONTACT + LI_END_ENCLOSURE
-    device = Mos(cell, columns, gates[0], width, li_pad_top)
-    if existing:
-        return device
+    licons = contact_centres(DIFF_CONTACT_ENCLOSURE, width - DIFF_CONTACT_ENCLOSURE, CONTACT, CONTACT_SPACE)
+    li_bottom = licons[0] - CONTACT // 2 - LI_END_ENCLOSURE
+    li_top = licons[-1] + CONTACT // 2 + LI_END_ENCLOSURE
+    for index, side in ties.items():
+        neighbour = index if side == "left" else index + 1
+        assert gates[index] == columns[neighbour], "a tied gate must share its column's net"
+    untied = [(net, x) for index, (net, x) in enumerate(zip(gates, gate_xs)) if index not in ties]
+    drawn = Strip(layout.cell(name), width, right, list(zip(columns, xs)), untied,
+                  li_bottom, li_top, li_pad_top)
+    if drawn.cell is not None:
+        return drawn
+    cell = drawn.cell = layout.create_cell(name)
 
     # DIFFUSION AND CONTACTS
     box(cell, "diff", 0, 0, right, width)
-    licons = contact_centres(DIFF_CONTACT_ENCLOSURE, width - DIFF_CONTACT_ENCLOSURE,
-                             CONTACT, CONTACT_SPACE)
-    mcons = contact_centres(licons[0] - CONTACT // 2, licons[-1] + CONTACT // 2,
-                            CONTACT, MCON_SPACE)
-    li_bottom = licons[0] - CONTACT // 2 - LI_END_ENCLOSURE
-    li_top = licons[-1] + CONTACT // 2 + LI_END_ENCLOSURE
-    for column in columns:
+    for x in xs:
         for y in licons:
-            square(cell, "licon", column, y, CONTACT)
-        for y in mcons:
-            mcon(cell, column, y)
-        box(cell, "li1", column - CONTACT // 2, li_bottom, column + CONTACT // 2, li_top)
-        box(cell, "met1", column - MET1_LINE // 2, li_bottom, column + MET1_LINE // 2, li_top)
+            square(cell, "licon", x, y, CONTACT)
+        box(cell, "li1", x - CONTACT // 2, li_bottom, x + CONTACT // 2, li_top)
 
     # GATES
     half = length // 2
-    for gate in gates:
-        box(cell, "poly", gate - half, -POLY_ENDCAP, gate + half, pad_bottom + 150)
-    if fingers > 1:
-        box(cell, "poly", gates[0] - half, pad_bottom, gates[-1] + half, pad_bottom + 150)
     pad_half = max(CONTACT // 2 + POLY_CONTACT_ENCLOSURE, half)
-    gate = gates[0]
-    box(cell, "poly", gate - pad_half, pad_bottom, gate + pad_half, pad_top)
-    square(cell, "licon", gate, gate_licon + CONTACT // 2, CONTACT)
-    mcon(cell, gate, gate_licon + CONTACT // 2)
     npc_half = CONTACT // 2 + NPC_ENCLOSURE
-    box(cell, "npc", gate - npc_half, gate_licon - NPC_ENCLOSURE,
-        gate + npc_half, gate_licon + CONTACT + NPC_ENCLOSURE)
-    box(cell, "li1", gate - CONTACT // 2, li_pad_bottom, gate + CONTACT // 2, li_pad_top)
-    box(cell, "met1", gate - MET1_LINE // 2, gate_licon - 60,
-        gate + MET1_LINE // 2, li_pad_top)
-    return device
+    for x in gate_xs:
+        box(cell, "poly", x - half, -POLY_ENDCAP, x + half, pad_bottom)
+        box(cell, "poly", x - pad_half, pad_bottom, x + pad_half, pad_top)
+        square(cell, "licon", x, gate_licon + CONTACT // 2, CONTACT)
+        box(cell, "npc", x - npc_half, gate_licon - NPC_ENCLOSURE, x + npc_half, gate_licon + CONTACT + NPC_ENCLOSURE)
+        box(cell, "li1", x - CONTACT // 2, li_pad_bottom, x + CONTACT // 2, li_pad_top)
+
+    # TIES
+    # The column's li1 rises to the gate pad and an li1 strap joins them above the diffusion.
+    for index, side in ties.items():
+        column = xs[index] if side == "left" else xs[index + 1]
+        gate = gate_xs[index]
+        box(cell, "li1", column - CONTACT // 2, li_top - CONTACT, column + CONTACT // 2, li_pad_top)
+        box(cell, "li1", min(column, gate) - CONTACT // 2, li_pad_bottom,
+            max(column, gate) + CONTACT // 2, li_pad_top)
+    return drawn
 
 
 # TAPS
-def tap_strip(cell, left, right, bottom):
-    """Tap diffusion with licon, li1 and mcon under a met1 rail; returns the rail box."""
+def tap_strip(cell, left, right, bottom, kind):
+    """Tap diffusion with licon, li1 and mcon under a met1 rail; returns the rail box.
+
+    kind "p" ties the substrate (psdm), "n" an n-well (nsdm); the caller draws the well."""
     top = bottom + TAP_HEIGHT
     box(cell, "tap", left, bottom, right, top)
     y = bottom + TAP_HEIGHT // 2
     start = left + TAP_CONTACT_ENCLOSURE
     stop = right - TAP_CONTACT_ENCLOSURE
-    for x in contact_centres(start, stop, CONTACT, CONTACT_SPACE):
+    licons = contact_centres(start, stop, CONTACT, CONTACT_SPACE)
+    for x in licons:
         square(cell, "licon", x, y, CONTACT)
-    for x in contact_centres(start, stop, CONTACT, MCON_SPACE):
+    for x in contact_centres(licons[0] - CONTACT // 2, licons[-1] + CONTACT // 2, CONTACT, MCON_SPACE):
         mcon(cell, x, y)
-    box(cell, "li1", start - LI_END_ENCLOSURE, y - 100, stop + LI_END_ENCLOSURE, y + 100)
-    rail = db.Box(left, bottom - 80, right, top + 50)
+    box(cell, "li1", left, y - CONTACT // 2 - 40, right, y + CONTACT // 2 + 40)
+    implant = "psdm" if kind == "p" else "nsdm"
+    box(cell, implant, left - IMPLANT_ENCLOSURE, bottom - IMPLANT_ENCLOSURE,
+        right + IMPLANT_ENCLOSURE, top + IMPLANT_ENCLOSURE)
+    rail = db.Box(left, y - RAIL_WIDTH // 2, right, y + RAIL_WIDTH // 2)
     cell.shapes(layer(cell.layout(), "met1")).insert(rail)
     return rail

@@ -1,0 +1,101 @@
+import io
+import re
+from collections import Counter, defaultdict
+
+import pytest
+
+from rotrim.block import comparator, comparator_layout
+
+LAYOUT_KITS = ["sky130"]
+
+
+def schematic_devices(kit):
+    stream = io.StringIO()
+    comparator.netlist(kit, stream)
+    text = stream.getvalue().replace("\n+", " ")
+    devices = defaultdict(float)
+    for line in text.splitlines():
+        if not line.startswith("x"):
+            continue
+        words = line.split()
+        drain, gate, source = words[1:4]
+        kind = "n" if "nfet" in line or "nmos" in line else "p"
+        width = float(re.search(r"\bw='?([0-9.]+)", line).group(1))
+        length = float(re.search(r"\bl='?([0-9.]+)", line).group(1))
+        devices[(kind, frozenset((drain, source)), gate, length)] += width
+    return devices
+
+
+def drawn_devices(kit):
+    devices = defaultdict(float)
+    for _, kind, size, split, columns, gates in comparator_layout.strips():
+        width, length = comparator.SIZES[kit][size]
+        for index, gate in enumerate(gates):
+            drain, source = columns[index], columns[index + 1]
+            if drain == source:
+                continue
+            devices[(kind, frozenset((drain, source)), gate, length)] += width / split
+    return devices
+
+
+@pytest.mark.parametrize("kit", LAYOUT_KITS)
+def test_floorplan_draws_every_schematic_device(kit):
+    drawn = {key: round(value, 6) for key, value in drawn_devices(kit).items()}
+    wanted = {key: round(value, 6) for key, value in schematic_devices(kit).items()}
+    assert drawn == wanted
+
+
+def test_floorplan_check_sees_a_swapped_gate(monkeypatch):
+    plan = list(comparator_layout.strips())
+    name, kind, size, split, columns, gates = plan[-1]
+    plan[-1] = (name, kind, size, split, columns, list(reversed(gates)))
+    monkeypatch.setattr(comparator_layout, "strips", lambda: plan)
+    assert drawn_devices("sky130") != schematic_devices("sky130")
+
+
+def mirror_pairs(terminals, axis, low, high):
+    positions = defaultdict(Counter)
+    for net, x, y in terminals:
+        if low <= x <= high:
+            positions[net][(x, y)] += 1
+    for left, right in comparator_layout.TWINS:
+        mirrored = Counter({(2 * axis - x, y): count for (x, y), count in positions[left].items()})
+        yield left, right, mirrored, positions[right]
+
+
+def core_span():
+    """The x range of the core strips' first columns, where the two halves mirror."""
+    pitch = 400
+    firsts = [first * pitch for _, _, first, *_ in comparator_layout.HALF + comparator_layout.CENTRE]
+    reach = max(abs(x) for x in firsts)
+    return -reach, reach
+
+
+@pytest.mark.parametrize("kit", LAYOUT_KITS)
+def test_core_halves_mirror(kit):
+    _, _, terminals = comparator_layout.draw(kit)
+    inputs = [x for net, x, _ in terminals if net in ("INP", "INN")]
+    axis = (min(inputs) + max(inputs)) / 2
+    low, high = core_span()
+    checked = 0
+    for left, right, mirrored, actual in mirror_pairs(terminals, axis, axis + low - 1, axis + high + 1):
+        assert mirrored == actual, (left, right)
+        checked += sum(actual.values())
+    assert checked >= 12
+
+
+def test_mirror_check_sees_a_moved_terminal():
+    _, _, terminals = comparator_layout.draw("sky130")
+    inputs = [x for net, x, _ in terminals if net in ("INP", "INN")]
+    axis = (min(inputs) + max(inputs)) / 2
+    first = next(i for i, (net, _, _) in enumerate(terminals) if net == "int_p")
+    moved = list(terminals)
+    net, x, y = moved[first]
+    moved[first] = (net, x + 400, y)
+    results = {left: mirrored == actual for left, _, mirrored, actual in mirror_pairs(moved, axis, -10**9, 10**9)}
+    assert results["int_p"] is False
+
+
+def test_unknown_kit_has_no_layout():
+    with pytest.raises(comparator.KitError, match="unknown kit 'nokit'"):
+        comparator_layout.draw("nokit")
