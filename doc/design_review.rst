@@ -37,7 +37,10 @@ issue that builds it is named.
      - A figure without a value voids the run
      - breaks CI
      - Settle prints 65, bisection prints the bracket edge, decision time on a toggling sequence
-     - bench tests of the cal deck (issues 2 and 3); not built yet
+     - ``tests/test_cal_bench.py`` runs the cal deck with an input beyond the bracket and checks
+       that the edge is printed, and that a missing or garbled figure fails; the decision time is
+       taken on a sequence that toggles the output. Settle (65 when nothing reverses) waits for
+       the pump (issue 3)
    * - R6
      - Coarse step has no upper bound
      - blocks residual_offset and a fault
@@ -52,7 +55,9 @@ issue that builds it is named.
      - Energy row leaves out the clock drive
      - degrades a figure
      - Own clock buffer in the block; bench drives CLK through an inverter on a measured supply
-     - the clock buffer is in cells/sky130/comparator.spice; the energy rows need bench cal (issue 2), not built yet
+     - rows energy and energy_mc of ``signoff/comparator_sky130.toml``, with the charge of the
+       bench's clock-driver supply counted, and ``tests/test_cal_bench.py``, where 100 fF on CLK
+       must add C x VDD^2 to the figure
    * - R9
      - gmin cross-check fails a good design and is empty on SG13G2
      - breaks CI
