@@ -67,9 +67,10 @@ strapped to its outer column.
 
 Device terminals leave the strips on li1 lines, one per column pitch, and horizontal nets run on
 met2 tracks in the channels between bands, packed as in a left-edge channel router. A landing
-of mcon, met1 and via1 joins a line to its track. The latch nodes, and the latch nodes and the
-clock, never take neighbouring tracks where they overlap, because the latch nodes swing apart
-during regeneration.
+of mcon, met1 and via1 joins a line to its track. Where their tracks overlap, the two latch
+nodes never take neighbouring levels, because they swing apart during regeneration, and neither
+do a latch node and the clock or an integration node and an input, which would load or kick one
+side of a pair alone.
 
 The wiring capacitance set the floorplan. The figures below are ``comparator.wiring_fF`` from
 ``signoff run signoff/comparator_sky130.toml --only drc,lvs,pex`` on the working tree while the

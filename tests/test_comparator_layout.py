@@ -99,3 +99,36 @@ def test_mirror_check_sees_a_moved_terminal():
 def test_unknown_kit_has_no_layout():
     with pytest.raises(comparator.KitError, match="unknown kit 'nokit'"):
         comparator_layout.draw("nokit")
+
+
+# TRACK PACKING
+def test_tracks_keep_their_order_and_gap():
+    spans = {"low": (0, 1000), "high": (0, 1000), "free": (2000, 3000)}
+    level = comparator_layout.pack_tracks(spans, {("low", "high")}, 140, 2)
+    assert level["high"] - level["low"] == 2
+    assert level["free"] == 0
+    level = comparator_layout.pack_tracks(spans, {("high", "low")}, 140, 2)
+    assert level["low"] - level["high"] == 2
+
+
+def test_apart_tracks_skip_a_level_only_where_they_overlap():
+    spans = {"a": (0, 1000), "b": (500, 1500), "c": (1200, 2000)}
+    level = comparator_layout.pack_tracks(spans, set(), 140, 2, [("a", "b")])
+    assert abs(level["a"] - level["b"]) >= 2
+    apart = comparator_layout.pack_tracks({"a": (0, 1000), "b": (1200, 2000)}, set(), 140, 2, [("a", "b")])
+    assert apart == {"a": 0, "b": 0}
+
+
+def test_track_cycle_is_refused():
+    spans = {"a": (0, 1000), "b": (0, 1000)}
+    with pytest.raises(ValueError, match="cycle"):
+        comparator_layout.pack_tracks(spans, {("a", "b"), ("b", "a")}, 140, 2)
+
+
+def test_lines_that_collide_are_refused(monkeypatch):
+    # The first clock inverter moved next to the core puts its VSS line through a trim device.
+    moved = [(name, band, -8 if name == "clock_n1" else first, *rest)
+             for name, band, first, *rest in comparator_layout.LOGIC]
+    monkeypatch.setattr(comparator_layout, "LOGIC", moved)
+    with pytest.raises(ValueError, match="collide"):
+        comparator_layout.draw("sky130")

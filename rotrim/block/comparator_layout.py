@@ -126,10 +126,11 @@ def pack_tracks(spans, below, space, gap, apart=()):
         return False
 
     while len(level) < len(spans):
-        ready = [net for net in spans if net not in level and not crowded(net)
+        waiting = [net for net in spans if net not in level]
+        if all(any(high == net and low not in level for low, high in below) for net in waiting):
+            raise ValueError(f"track order has a cycle among {sorted(waiting)}")
+        ready = [net for net in waiting if not crowded(net)
                  and all(low in level and level[low] <= current - gap for low, high in below if high == net)]
-        if not ready and not any(crowded(net) for net in spans if net not in level):
-            raise ValueError(f"track order has a cycle among {sorted(set(spans) - set(level))}")
         edge = None
         for net in sorted(ready, key=lambda net: (spans[net][0], net)):
             if edge is None or spans[net][0] >= edge + space:
@@ -146,7 +147,7 @@ class Terminal:
         self.band = band
         self.start = start        # y where its line leaves the strip
         self.channels = channels  # channels it reaches, or a rail name
-        self.body = body          # (low, high) of the met1 the strip itself draws
+        self.body = body          # (low, high) of the li1 the strip itself draws
 
 
 def draw(kit):
