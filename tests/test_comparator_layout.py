@@ -132,3 +132,11 @@ def test_lines_that_collide_are_refused(monkeypatch):
     monkeypatch.setattr(comparator_layout, "LOGIC", moved)
     with pytest.raises(ValueError, match="collide"):
         comparator_layout.draw("sky130")
+
+
+def test_strips_too_close_are_refused(monkeypatch):
+    moved = [(name, band, -16 if name == "clock_n2" else first, *rest)
+             for name, band, first, *rest in comparator_layout.LOGIC]
+    monkeypatch.setattr(comparator_layout, "LOGIC", moved)
+    with pytest.raises(ValueError, match="too close"):
+        comparator_layout.draw("sky130")

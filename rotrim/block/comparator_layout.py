@@ -174,6 +174,12 @@ def draw(kit):
         drawn = tech.strip(layout, kinds[band_index[band]], finger, round(length * 1000 * scale), columns, gates, ties)
         placed.append((band_index[band], first * pitch - edge, drawn, attach))
 
+    for band in range(len(BANDS)):
+        row = sorted((origin, drawn.right) for index, origin, drawn, _ in placed if index == band)
+        for (origin, right), (following, _) in zip(row, row[1:]):
+            if following - origin - right < tech.DIFF_SPACE:
+                raise ValueError(f"strips in band {BANDS[band][0]} at {origin} and {following} nm are too close")
+
     # TERMINALS
     # Band-relative y for now; an NMOS band grows up from its diffusion and a PMOS band down.
     terminals = []

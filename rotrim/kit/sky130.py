@@ -1,6 +1,5 @@
 import klayout.db as db
 
-NAME = "sky130"
 DBU = 0.001
 
 # LAYERS
@@ -60,7 +59,6 @@ LINE_SPACE = 170              # li.3
 LINE_END = CONTACT // 2       # ct.4, li1 covers the mcon
 PAD_HALF = VIA1 // 2 + VIA1_END_ENCLOSURE
 RAIL_WIDTH = 480
-MAX_FINGER = 1000             # widest finger drawn; wider devices are split
 
 
 def layer(layout, name):
