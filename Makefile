@@ -16,13 +16,14 @@ setup: .venv/.installed
 	.venv/bin/pip install --quiet -e .
 	touch $@
 
-netlist: setup
+# netlist and gds use the existing .venv, so a fault's copy of the project can remake them.
+netlist:
 	$(PYTHON) -m rotrim.block.comparator sky130 sg13g2
 
-gds: setup
+gds:
 	$(foreach kit,$(LAYOUT_KITS),$(PYTHON) -m rotrim.block.comparator_layout $(kit) &&) true
 
-signoff: gds
+signoff: setup gds
 	mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -34,5 +35,5 @@ test: setup
 	$(PYTHON) -m pytest -q
 	$(MAKE) signoff
 
-mc: gds
+mc: setup gds
 	$(foreach config,$(CONFIGS),signoff sim $(config) cal --samples $(SAMPLES) &&) true

@@ -17,35 +17,39 @@ issue that builds it is named.
      - Droop budget was 1000 times too tight
      - blocks binding rows
      - Budget is C x 10 V/s (5 pA on 0.5 pF); thin-oxide devices on both kits
-     - hold bench, droop rows (issue 3 for SKY130, issue 4 for SG13G2); not built yet
+     - bench ``hold`` (``benches/comparator/hold.sp``), rows droop and droop_mc on SKY130;
+       SG13G2 waits for issue 4
    * - R2
      - Reset cannot set mid-trim, and no bench sees it
      - blocks residual_offset
      - Reset transmission gate sized for five time constants at ss_cold; power-up start with uic
-     - cal bench power-up case in residual_offset and settle (issue 3); not built yet
+     - bench ``cal`` starts one transient from TP = TN = 0 V with uic, holds RST 500 ns and runs
+       the protocol; its error is ``residual_power_up_mv`` inside ``cal.residual_mv``
    * - R3
      - The minimum-L patch fails no row when the switch is held deep off
      - blocks a fault
      - Storage switch off at Vgs = 0 with its far side at a pump rail; SG13G2 switch by study
-     - storage_switch_min_l fault on droop (issues 3 and 4); not built yet
+     - fault ``storage_switch_min_l`` on row droop. On SKY130 the storage switches are held
+       deep off (gate 0.65 V or more beyond off), so junctions set the leakage and the patch
+       moves the droop from 0.278 to 0.282 mV at ff_hot: a listed miss in ``signoff/pending``
    * - R4
      - The drive to the ends never reaches them
      - blocks a fault and settle
      - Pump keeps TP + TN and stops at a symmetric clamp around VTRIM
-     - trim_range, settle, input_w_half fault (issue 3); not built yet
+     - rows trim_range and settle, and fault ``input_w_half`` on residual_offset
    * - R5
      - A figure without a value voids the run
      - breaks CI
      - Settle prints 65, bisection prints the bracket edge, decision time on a toggling sequence
      - ``tests/test_cal_bench.py`` runs the cal deck with an input beyond the bracket and checks
        that the edge is printed, and that a missing or garbled figure fails; the decision time is
-       taken on a sequence that toggles the output. Settle (65 when nothing reverses) waits for
-       the pump (issue 3)
+       taken on a sequence that toggles the output. A protocol held at +300 mV must print
+       settle 65 with every figure present
    * - R6
      - Coarse step has no upper bound
      - blocks residual_offset and a fault
      - Fine step at most 0.5 mV, coarse at most 38 fine steps, at every corner
-     - fine_step and step_ratio rows, storage_cap_quarter fault (issue 3); not built yet
+     - rows fine_step and step_ratio at every corner, fault ``storage_cap_quarter``
    * - R7
      - CI over 60 minutes on two cores
      - breaks CI
@@ -62,7 +66,9 @@ issue that builds it is named.
      - gmin cross-check fails a good design and is empty on SG13G2
      - breaks CI
      - Droop at gmin 1e-15 S and 1e-17 S agrees within 0.05 mV; SG13G2 bench says gmin is ignored
-     - hold bench test (issues 3 and 4); not built yet
+     - ``tests/test_hold_bench.py`` requires the droop at 1e-15 S and 1e-17 S to agree within
+       0.05 mV and to differ (identical figures would mean the option was lost); SG13G2 waits
+       for issue 4
    * - R10
      - Model tracking in percent of a trip point near zero
      - breaks CI
@@ -73,9 +79,7 @@ Second review
 -------------
 
 A second reading of the plan gave five cases, none of them simulated when they were raised.
-Each rests on a part that the first landings do not have yet (trim nodes, pump, hold bench,
-trim store), so each stands in ``signoff/pending`` under the row that will show it, and the
-shortest run that shows it is named here.
+The run that shows each is named here. C2 waits for the trim store.
 
 .. list-table::
    :header-rows: 1
@@ -89,8 +93,9 @@ shortest run that shows it is named here.
        direction is never corrected and the trim pair turns off after tens of milliseconds
      - A full calibration at least every T_full, from the drift that a refresh still corrects
        (dTCM) and the common-mode drift rate at 85 C
-     - cal bench refresh from +dTCM and -dTCM inside ``cal.residual_mv``, and
-       ``hold.cm_drift_mv`` (issue 3); not built yet
+     - bench ``cal`` restarts from ``.ic`` of TP and TN both moved by +dTCM and by -dTCM (20 mV)
+       and runs 8 fine cycles (``residual_refresh_up_mv``, ``residual_refresh_down_mv``);
+       bench ``hold`` prints ``hold.cm_drift_mv``
    * - C2
      - Rows 1 to 6 of the trim store are never written, so no more than one cell opposes a
        read, where a full array can have seven
@@ -102,16 +107,17 @@ shortest run that shows it is named here.
        follows VCM while gm_trim follows VTRIM
      - VTRIM tied to the input's common-mode reference, a stated calibration range and a
        stated move of +-dVCM after calibration
-     - ``cal.residual_mv`` at both ends of the common-mode range and at +-dVCM (issue 3); not
-       built yet
+     - bench ``cal`` calibrates at 0.9 and 1.1 V and bisects at +-dVCM (25 mV) after a
+       calibration at 1.0 V; the errors are inside ``cal.residual_mv``
    * - C4
      - Pump packets that depend on the node's distance to a rail make steps unequal near the
        ends, so a programmed offset near an end can miss by more than the residual limit
      - The protocol is also run with the input held 2 mV inside each measured end
-     - programmed-offset case inside ``cal.residual_mv`` (issue 3); not built yet
+     - bench ``cal`` runs the protocol 2 mV inside each measured end
+       (``residual_near_top_mv``, ``residual_near_bottom_mv``)
    * - C5
      - With CLK parked high the trim devices see their full gate voltage, which on SG13G2
        tunnels several times the droop budget
      - The hold is run once with CLK parked low and once parked high, and the larger change is
        the droop
-     - ``hold.droop_mv`` on both kits (issues 3 and 4); not built yet
+     - bench ``hold`` holds once with CLK parked low and once high; SG13G2 waits for issue 4

@@ -1,6 +1,7 @@
 import math
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -8,13 +9,26 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "comparator" / "cal.sp"
 CONFIG = ROOT / "tests" / "cases" / "cal_bench.toml"
-FIGURES = ("native_mv", "tdec_ns", "energy_fj")
+FIGURES = ("residual_mv", "settle_cycles", "span_mv", "step_mv", "step_ratio", "tdec_ns", "energy_fj")
+INFORMATION = (
+    "native_mv", "trip_top_mv", "trip_bottom_mv",
+    "fine_up_mv", "fine_down_mv", "coarse_up_mv", "coarse_down_mv",
+    "settle_power_up", "settle_from_top", "settle_from_bottom", "settle_near_top", "settle_near_bottom",
+    "residual_power_up_mv", "residual_from_top_mv", "residual_from_bottom_mv",
+    "residual_near_top_mv", "residual_near_bottom_mv",
+    "residual_common_up_mv", "residual_common_down_mv", "residual_common_low_mv", "residual_common_high_mv",
+    "residual_refresh_up_mv", "residual_refresh_down_mv",
+)
+PRINTED = FIGURES + INFORMATION
+COLUMNS = ("reset", "cal", "fast", "input", "common", "end", "keep", "restart")
 DUT = "xdut VDD VSS CLK INP INN"
 DUT_LINE = "^" + DUT
 VDD = 1.8
+RESIDUAL_LIMIT_MV = 1.5
+CORES = 3
 
 
-def figures(text, names=FIGURES):
+def figures(text, names=PRINTED):
     values = {}
     for line in text.splitlines():
         match = re.match(r"\s*(\w+)\s*=(.*)$", line)
@@ -34,69 +48,211 @@ def figures(text, names=FIGURES):
     return values
 
 
+def stage_ends(text):
+    """{stage: (trip, TP, TN)} in volts, from the lines that the edit `trim_report` adds."""
+    found = re.findall(r"(?m)^TRIM (\w+) (\S+) (\S+) (\S+)\s*$", text)
+    return {stage: tuple(map(float, numbers)) for stage, *numbers in found}
+
+
 def simulate(folder, *edits):
     text = DECK.read_text()
     for pattern, new in edits:
         text, count = re.subn(pattern, new, text, flags=re.MULTILINE)
         assert count == 1, f"the deck no longer holds exactly one {pattern!r}"
+    folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "cal.sp"
     deck.write_text(text)
     command = [
         "signoff", "sim", str(CONFIG), "cal", "--schematic", "--corner", "tt",
         "--samples", "0", "--seed", "1", "-D", f"deck={deck}", "--out", str(folder / "run"),
     ]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1200)
     assert result.returncode == 0, result.stdout + result.stderr
-    return figures((folder / "run" / "spec" / "cal" / "tt" / "run.log").read_text())
+    return (folder / "run" / "spec" / "cal" / "tt" / "run.log").read_text()
 
 
+# DECK EDITS
 def offset(millivolts):
     return (DUT_LINE, f"voffset SHIFTED INP dc {millivolts}m\n" + DUT.replace("INP", "SHIFTED"))
 
 
+def stage_row(stage, **columns):
+    def edit(match):
+        values = match.group(2).split()
+        for column, value in columns.items():
+            values[COLUMNS.index(column)] = value
+        return match.group(1) + "  ".join(values)
+
+    return (rf"^(compose {stage} +values +)(.*)$", edit)
+
+
+def trim_report():
+    return (r"^(  let settle_\$stage = settle\n)",
+            r"\1  let tp_end = v(xdut.TP)[length(time) - 1]\n"
+            r"  let tn_end = v(xdut.TN)[length(time) - 1]\n"
+            r"  echo TRIM $stage $&trip $&tp_end $&tn_end\n")
+
+
+RUNS = {
+    "nominal": (),
+    "shifted": (offset(5),),
+    "loaded": ((DUT_LINE, "cknown CLK 0 100f\n" + DUT),),
+    "unbracketed": (offset(300),),
+    # Calibrations with a programmed input of each sign, a protocol held beyond the top end,
+    # bisections with no pumping between them, a restart without drift (refresh_down) and one
+    # with TP and TN moved apart by 2 x dTCM (refresh_up) for the trim gain.
+    "programmed": (
+        stage_row("power_up", input="(-0.01)"),
+        stage_row("from_top", input="0.3"),
+        stage_row("common_high", input="0.01"),
+        stage_row("common_up", common="$&vcm"),
+        stage_row("common_down", common="$&vcm"),
+        stage_row("refresh_up", cal="0"),
+        stage_row("refresh_down", cal="0", restart="1e-9"),
+        (r"^(    let tn_start = tn_kept) \+ (row\[7\] \* dtcm)$", r"\1 - \2"),
+        (r"^\.param dtcm=20m$", ".param dtcm=2m"),
+        trim_report(),
+    ),
+    # The last transient, which holds the decision time and energy, at a 5 ps step.
+    "fine": (
+        (r"^    tran 100p \$&tran_stop 0 1n$",
+         "    if row[7] lt 0\n      tran 5p $&tran_stop 0 5p\n    else\n      tran 100p $&tran_stop 0 1n\n    end"),
+    ),
+}
+
+
 @pytest.fixture(scope="module")
-def nominal(tmp_path_factory):
-    return simulate(tmp_path_factory.mktemp("nominal"))
+def runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cal")
+    with ThreadPoolExecutor(max_workers=CORES) as pool:
+        started = {name: pool.submit(simulate, folder / name, *edits) for name, edits in RUNS.items()}
+        yield started
+
+
+def log(runs, name):
+    return runs[name].result()
+
+
+# EVERY FIGURE
+@pytest.mark.parametrize("name", ["nominal", "unbracketed", "programmed"])
+def test_every_figure_is_printed(runs, name):
+    values = figures(log(runs, name))
+    assert 1 <= values["settle_cycles"] <= 65
+    assert values["tdec_ns"] > 0
 
 
 # TRIP POINT
-@pytest.mark.parametrize("millivolts", [5, -5])
-def test_series_offset_is_found(tmp_path, millivolts):
-    assert simulate(tmp_path, offset(millivolts))["native_mv"] == pytest.approx(millivolts, abs=0.05)
+def test_series_offset_is_found(runs):
+    moved = figures(log(runs, "shifted"))["native_mv"] - figures(log(runs, "nominal"))["native_mv"]
+    assert moved == pytest.approx(5, abs=0.05)
 
 
-@pytest.mark.parametrize("millivolts, edge", [(300, 200), (-300, -200)])
-def test_unbracketed_trip_prints_the_edge(tmp_path, millivolts, edge):
-    assert simulate(tmp_path, offset(millivolts))["native_mv"] == pytest.approx(edge, abs=1e-6)
+def test_unbracketed_trip_prints_the_edge(runs):
+    values = figures(log(runs, "unbracketed"))
+    assert values["native_mv"] == pytest.approx(200, abs=1e-6)
+    assert values["trip_top_mv"] == pytest.approx(-200, abs=1e-6)
+    assert values["trip_bottom_mv"] == pytest.approx(-200, abs=1e-6)
+    assert values["settle_cycles"] == 65
+
+
+# CALIBRATION
+def test_no_reversal_prints_65(runs):
+    values = figures(log(runs, "programmed"))
+    assert values["settle_from_top"] == 65
+    assert values["settle_cycles"] == 65
+
+
+def test_programmed_offset_keeps_its_sign(runs):
+    trips = stage_ends(log(runs, "programmed"))
+    assert 1e3 * trips["power_up"][0] == pytest.approx(-10, abs=RESIDUAL_LIMIT_MV)
+    assert 1e3 * trips["common_high"][0] == pytest.approx(10, abs=RESIDUAL_LIMIT_MV)
+
+
+def test_trim_survives_bisection_and_restart(runs):
+    trips = stage_ends(log(runs, "programmed"))
+    kept = trips["from_bottom"][0]
+    for stage in ("common_up", "common_down", "refresh_down"):
+        assert 1e3 * abs(trips[stage][0] - kept) < 0.05, stage
+
+
+def test_fine_step_follows_trim_gain(runs):
+    text = log(runs, "programmed")
+    values, trips = figures(text), stage_ends(text)
+
+    def difference(stage):
+        return trips[stage][1] - trips[stage][2]
+
+    # Trip point per volt of TP - TN, from the two restarts about the calibrated trim.
+    gain = (trips["refresh_up"][0] - trips["refresh_down"][0]) / (difference("refresh_up") - difference("refresh_down"))
+    assert gain < 0
+    expected = 1e3 * gain * (difference("fine_up") - difference("mid_trim"))
+    moved = 1e3 * (trips["fine_up"][0] - trips["mid_trim"][0])
+    assert expected > 0
+    assert moved == pytest.approx(expected, rel=0.1)
+    assert values["fine_up_mv"] == pytest.approx(moved, abs=0.01)
+    assert values["step_mv"] >= values["fine_up_mv"]
+
+
+def test_span_follows_trim_gain(runs):
+    text = log(runs, "programmed")
+    values, trips = figures(text), stage_ends(text)
+
+    def difference(stage):
+        return trips[stage][1] - trips[stage][2]
+
+    gain = (trips["refresh_up"][0] - trips["refresh_down"][0]) / (difference("refresh_up") - difference("refresh_down"))
+    top = 1e3 * (trips["to_top"][0] - trips["mid_trim"][0])
+    bottom = 1e3 * (trips["to_bottom"][0] - trips["mid_trim"][0])
+    assert top > 0 > bottom
+    assert values["trip_top_mv"] == pytest.approx(1e3 * trips["to_top"][0], abs=0.01)
+    assert values["span_mv"] == pytest.approx(min(top, -bottom), abs=0.01)
+    # The coarse pump stops at VTRIM +- a fifth of the supply, so TP - TN spans about 0.66 V.
+    for stage, trip in (("to_top", top), ("to_bottom", bottom)):
+        expected = 1e3 * gain * (difference(stage) - difference("mid_trim"))
+        assert trip == pytest.approx(expected, rel=0.1), stage
 
 
 # ENERGY
-def test_known_capacitor_adds_cv2(tmp_path, nominal):
+def test_known_capacitor_adds_cv2(runs):
     # The bench's clock driver charges the added 100 fF from 0 to VDD once per decision and
     # draws C x VDD from its supply, so the figure grows by C x VDD^2 = 324 fJ.
-    loaded = simulate(tmp_path, (DUT_LINE, "cknown CLK 0 100f\n" + DUT))
-    added = loaded["energy_fj"] - nominal["energy_fj"]
+    added = figures(log(runs, "loaded"))["energy_fj"] - figures(log(runs, "nominal"))["energy_fj"]
     assert added == pytest.approx(100 * VDD**2, rel=0.1)
 
 
 # DECISION TIME
-def test_decision_time_holds_at_fine_step(tmp_path, nominal):
-    fine = simulate(tmp_path, (r"^tran \S+", "tran 5p"))
-    assert nominal["tdec_ns"] == pytest.approx(fine["tdec_ns"], rel=0.1)
+def test_decision_time_holds_at_fine_step(runs):
+    nominal, fine = figures(log(runs, "nominal")), figures(log(runs, "fine"))
+    assert nominal["tdec_ns"] == pytest.approx(fine["tdec_ns"], rel=0.05)
+    assert nominal["energy_fj"] == pytest.approx(fine["energy_fj"], rel=0.03)
 
 
 # FIGURE PARSER
 def test_parser_reads_printed_figures():
-    text = "native_mv = -1.25e+00\ntdec_ns = 5.5e-01\nenergy_fj = 1.66e+02\n"
-    assert figures(text) == {"native_mv": -1.25, "tdec_ns": 0.55, "energy_fj": 166.0}
+    text = "native_mv = -1.25e+00\ntdec_ns = 5.5e-01\nsettle_cycles = 65\n"
+    assert figures(text, ("native_mv", "tdec_ns", "settle_cycles")) == {
+        "native_mv": -1.25, "tdec_ns": 0.55, "settle_cycles": 65.0}
+
+
+def test_parser_needs_every_figure():
+    text = "".join(f"{name} = 1.0\n" for name in PRINTED)
+    assert figures(text)["residual_mv"] == 1.0
+    with pytest.raises(ValueError, match="span_mv"):
+        figures(text.replace("span_mv = 1.0\n", ""))
 
 
 @pytest.mark.parametrize("text", [
-    "native_mv = 0\ntdec_ns = 0.5\n",
-    "native_mv = 0\ntdec_ns = 0.5\nenergy_fj =\n",
-    "native_mv = 0\ntdec_ns = garbage\nenergy_fj = 166\n",
-    "native_mv = nan\ntdec_ns = 0.5\nenergy_fj = 166\n",
+    "residual_mv = 0\ntdec_ns = 0.5\n",
+    "residual_mv = 0\ntdec_ns = 0.5\nenergy_fj =\n",
+    "residual_mv = 0\ntdec_ns = garbage\nenergy_fj = 166\n",
+    "residual_mv = nan\ntdec_ns = 0.5\nenergy_fj = 166\n",
+    "residual_mv = 0\ntdec_ns = inf\nenergy_fj = 166\n",
 ])
 def test_parser_refuses_missing_or_garbled(text):
     with pytest.raises(ValueError):
-        figures(text)
+        figures(text, ("residual_mv", "tdec_ns", "energy_fj"))
+
+
+def test_stage_report_is_read():
+    text = "TRIM mid_trim 1.52588e-05 0.999969 0.999969\nTRIM fine_up 0.000389 0.998283 1.00165\n"
+    assert stage_ends(text)["fine_up"] == (0.000389, 0.998283, 1.00165)

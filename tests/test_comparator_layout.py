@@ -15,7 +15,7 @@ def schematic_devices(kit):
     text = stream.getvalue().replace("\n+", " ")
     devices = defaultdict(float)
     for line in text.splitlines():
-        if not line.startswith("x"):
+        if not line.startswith("x") or "cap_mim" in line:
             continue
         words = line.split()
         drain, gate, source = words[1:4]
@@ -32,7 +32,7 @@ def drawn_devices(kit):
         width, length = comparator.SIZES[kit][size]
         for index, gate in enumerate(gates):
             drain, source = columns[index], columns[index + 1]
-            if drain == source:
+            if drain == source == gate:
                 continue
             devices[(kind, frozenset((drain, source)), gate, length)] += width / split
     return devices
@@ -43,6 +43,26 @@ def test_floorplan_draws_every_schematic_device(kit):
     drawn = {key: round(value, 6) for key, value in drawn_devices(kit).items()}
     wanted = {key: round(value, 6) for key, value in schematic_devices(kit).items()}
     assert drawn == wanted
+
+
+def schematic_capacitors(kit):
+    stream = io.StringIO()
+    comparator.netlist(kit, stream)
+    text = stream.getvalue().replace("\n+", " ")
+    sizes = {size: key for key, size in comparator.CAPS[kit].items()}
+    found = Counter()
+    for line in text.splitlines():
+        if line.startswith("x") and "cap_mim" in line:
+            words = line.split()
+            width = float(re.search(r"\bw='?([0-9.]+)", line).group(1))
+            length = float(re.search(r"\bl='?([0-9.]+)", line).group(1))
+            found[(sizes[(width, length)], words[1], words[2])] += 1
+    return found
+
+
+@pytest.mark.parametrize("kit", LAYOUT_KITS)
+def test_layout_draws_every_schematic_capacitor(kit):
+    assert Counter(comparator_layout.capacitors()) == schematic_capacitors(kit)
 
 
 def test_floorplan_check_sees_a_swapped_gate(monkeypatch):

@@ -15,19 +15,42 @@ DEVICES = {
     "xmlat_pp": ("p", "latch_p"), "xmlat_pn": ("p", "latch_p"),
     "xmrst_lp": ("p", "reset"), "xmrst_ln": ("p", "reset"),
     "xmrst_ip": ("p", "reset"), "xmrst_in": ("p", "reset"),
-    "xmbuf_n1p": ("n", "buffer_n1"), "xmbuf_p1p": ("p", "buffer_p1"),
-    "xmbuf_n2p": ("n", "buffer_n2"), "xmbuf_p2p": ("p", "buffer_p2"),
-    "xmbuf_n1n": ("n", "buffer_n1"), "xmbuf_p1n": ("p", "buffer_p1"),
-    "xmbuf_n2n": ("n", "buffer_n2"), "xmbuf_p2n": ("p", "buffer_p2"),
-    "xmnand_pa": ("p", "nand_p"), "xmnand_pb": ("p", "nand_p"),
-    "xmnand_na": ("n", "nand_n"), "xmnand_nb": ("n", "nand_n"),
-    "xmnand_qa": ("p", "nand_p"), "xmnand_qb": ("p", "nand_p"),
-    "xmnand_ma": ("n", "nand_n"), "xmnand_mb": ("n", "nand_n"),
+    "xmbuf_np": ("n", "buffer_n"), "xmbuf_pp": ("p", "buffer_p"),
+    "xmbuf_nn": ("n", "buffer_n"), "xmbuf_pn": ("p", "buffer_p"),
+    "xmnor_na": ("n", "nor_n"), "xmnor_nb": ("n", "nor_n"), "xmnor_ma": ("n", "nor_n"), "xmnor_mb": ("n", "nor_n"),
+    "xmnor_pa": ("p", "nor_p"), "xmnor_pb": ("p", "nor_p"), "xmnor_qa": ("p", "nor_p"), "xmnor_qb": ("p", "nor_p"),
 }
+for side in ("p", "n"):
+    DEVICES.update({
+        f"xmtreset_n{side}": ("n", "trim_reset_n"), f"xmtreset_p{side}": ("p", "trim_reset_p"),
+        f"xmtreset_dn{side}": ("n", "trim_reset_dummy_n"), f"xmtreset_dp{side}": ("p", "trim_reset_dummy_p"),
+        f"xmcharge_n{side}": ("n", "charge_fine_n"), f"xmcharge_p{side}": ("p", "charge_fine_p"),
+        f"xmcharge_n{side}c": ("n", "charge_coarse_n"), f"xmcharge_p{side}c": ("p", "charge_coarse_p"),
+        f"xmstore_n{side}": ("n", "store_fine_n"), f"xmstore_p{side}": ("p", "store_fine_p"),
+        f"xmstore_dn{side}": ("n", "store_fine_dummy_n"), f"xmstore_dp{side}": ("p", "store_fine_dummy_p"),
+        f"xmstore_n{side}c": ("n", "store_coarse_n"), f"xmstore_p{side}c": ("p", "store_coarse_p"),
+        f"xmstore_dn{side}c": ("n", "store_coarse_dummy_n"), f"xmstore_dp{side}c": ("p", "store_coarse_dummy_p"),
+        f"xmkick_{side}_na": ("n", "logic_n"), f"xmkick_{side}_nb": ("n", "logic_n"),
+        f"xmkick_{side}_pa": ("p", "logic_p"), f"xmkick_{side}_pb": ("p", "logic_p"),
+        f"xmkickbuf_{side}_n": ("n", "logic_n"), f"xmkickbuf_{side}_p": ("p", "logic_p"),
+        f"xmkickdown_{side}_n": ("n", "kick_n"), f"xmkickdown_{side}_p": ("p", "kick_p"),
+        f"xmkickup_{side}_n": ("n", "kick_n"), f"xmkickup_{side}_p": ("p", "kick_p"),
+    })
+for gate in ("cal", "rstinv", "delay1", "delay2", "storeinv", "coarseinv", "chargeinv"):
+    DEVICES.update({f"xm{gate}_n": ("n", "logic_n"), f"xm{gate}_p": ("p", "logic_p")})
+for gate in ("pulse", "store", "coarse", "charge"):
+    DEVICES.update({f"xm{gate}_na": ("n", "logic_n"), f"xm{gate}_nb": ("n", "logic_n"),
+                    f"xm{gate}_pa": ("p", "logic_p"), f"xm{gate}_pb": ("p", "logic_p")})
+
+CAPACITORS = {"xcstore_p": "storage", "xcstore_n": "storage"}
+for side in ("p", "n"):
+    CAPACITORS.update({f"xckup_{side}": "kick_fine", f"xckdown_{side}": "kick_fine",
+                       f"xckup_{side}c": "kick_coarse", f"xckdown_{side}c": "kick_coarse",
+                       f"xchold_{side}c": "hold_coarse"})
 
 MODELS = {
-    "sky130": {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"},
-    "sg13g2": {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"},
+    "sky130": {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8", "c": "sky130_fd_pr__cap_mim_m3_1"},
+    "sg13g2": {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos", "c": "cap_cmim"},
 }
 
 
@@ -39,7 +62,7 @@ def emitted(kit):
     for line in text.splitlines():
         if line.startswith("x"):
             words = line.split()
-            model = next(word for word in words if word.startswith(("sky130_", "sg13_")))
+            model = next(word for word in words if word.startswith(("sky130_", "sg13_", "cap_")))
             width = re.search(r"\bw='?([0-9.]+)(u?)", line)
             length = re.search(r"\bl='?([0-9.]+)(u?)", line)
             devices[words[0]] = (model, float(width.group(1)), float(length.group(1)), width.group(2) + length.group(2))
@@ -49,14 +72,33 @@ def emitted(kit):
 @pytest.mark.parametrize("kit", comparator.KITS)
 def test_every_device_name_model_and_size(kit):
     text, devices = emitted(kit)
-    assert set(devices) == set(DEVICES)
+    assert set(devices) == set(DEVICES) | set(CAPACITORS)
     for name, (kind, size) in DEVICES.items():
         model, width, length, units = devices[name]
-        assert model == MODELS[kit][kind], name
+        low = kit == "sky130" and size in comparator.LOW_VT[kit]
+        assert model == MODELS[kit][kind] + ("_lvt" if low else ""), name
         assert (width, length) == comparator.SIZES[kit][size], name
         # SKY130 models carry scale=1u, so sizes are plain numbers there
         assert units == ("" if kit == "sky130" else "uu"), name
+    for name, size in CAPACITORS.items():
+        model, width, length, _ = devices[name]
+        assert model == MODELS[kit]["c"], name
+        assert (width, length) == comparator.CAPS[kit][size], name
     assert "nfet_20v0" not in text and "sg13_hv" not in text
+
+
+def test_every_switch_on_a_trim_or_pump_node_has_the_low_threshold():
+    _, devices = emitted("sky130")
+    for name in ("xmstore_np", "xmstore_ppc", "xmtreset_nn", "xmcharge_pnc", "xmstore_dpn"):
+        assert devices[name][0].endswith("_lvt"), name
+    for name in ("xmin_p", "xmtrim_p", "xmlat_np", "xmkick_p_na"):
+        assert not devices[name][0].endswith("_lvt"), name
+
+
+def test_storage_capacitor_top_plate_is_the_trim_node():
+    text, _ = emitted("sky130")
+    assert re.search(r"^xcstore_p\s+TP\s+VSS\s", text, re.MULTILINE)
+    assert re.search(r"^xcstore_n\s+TN\s+VSS\s", text, re.MULTILINE)
 
 
 @pytest.mark.parametrize("kit", comparator.KITS)

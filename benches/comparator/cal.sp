@@ -1,104 +1,299 @@
-Comparator core: trip point by bisection, decision time and energy
+Comparator offset calibration: power-up, trim range, pump steps, calibration cases, decision time and energy
 .param vdd=1.8
-* Input common mode and VTRIM at the middle of the stated calibration range (0.9 to 1.1 V)
 .param vcm=1.0
+.param vcm_low=0.9
+.param vcm_high=1.1
+.param dvcm=25m
+.param dtcm=20m
+.param tp_start=0
+.param tn_start=0
+.csparam vcm={vcm} vcm_low={vcm_low} vcm_high={vcm_high} dvcm={dvcm} dtcm={dtcm}
 
 * SUPPLIES AND REFERENCES
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vclockdrive CLOCKDRIVE 0 {vdd}
-vcm CM 0 {vcm}
-vtrim TRIM 0 {vcm}
-vdiff SETP CM dc 0.2
-vinn SETN CM dc 0
+vcm CMSET 0 {vcm}
+vtrim TRIMSET 0 {vcm}
 
-* INPUT FILTER
+* INPUT
+* The differential input is split evenly about CM, because an input on INP alone moves the
+* input common mode by half of it and skews the two ends of the trim range.
+vdiff DIFF 0 dc 0
+eplus SETP CM DIFF 0 0.5
+eminus SETN CM DIFF 0 -0.5
+
+* CONTROLS
+vrst RSTSET 0 dc {vdd}
+vcal CALSET 0 dc 0
+vfast FASTSET 0 dc 0
+
+* FILTERS
 * alter steps a source between two time points without a breakpoint, which upsets the
-* integrator. The 50 ps filters turn each step into a smooth settling, complete in 1 ns.
+* integrator. Every DC source that the control section alters reaches the circuit through a
+* 50 ps filter, so each step becomes a smooth settling, complete in 1 ns.
+rcm CMSET CM 50
+ccm CM 0 1p
+rtrim TRIMSET TRIM 5
+ctrim TRIM 0 10p
 rinp SETP INP 50
 rinn SETN INN 50
 cinp INP CM 1p
 cinn INN CM 1p
+rrst RSTSET RST 50
+crst RST 0 1p
+rcal CALSET CAL 50
+ccal CAL 0 1p
+rfast FASTSET FAST 50
+cfast FAST 0 1p
 
 * CLOCK DRIVER
 vclockin CLOCKIN 0 pulse({vdd} 0 2n 50p 50p 4.95n 10n)
 xdriven CLK CLOCKIN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xdrivep CLK CLOCKIN CLOCKDRIVE CLOCKDRIVE sky130_fd_pr__pfet_01v8 w=2 l=0.15
 
+* TIMING MARKS
+* The corners of this triangle are breakpoints at 4 ns and 9 ns into every cycle, where the
+* control section stops. Between clock edges the time step grows to 1 ns, and without them a
+* stop could land that late.
+vmark MARK 0 pulse(0 1 6n 5n 5n 0 10n)
+rmark MARK 0 1k
+
 * DEVICE UNDER TEST
-xdut VDD VSS CLK INP INN OUTP OUTN TRIM TRIM comparator
+xdut VDD VSS CLK INP INN OUTP OUTN CAL FAST RST TRIM comparator
 cloadp OUTP 0 5f
 cloadn OUTN 0 5f
+.ic v(xdut.TP)={tp_start} v(xdut.TN)={tn_start}
+
+* ACCURACY
+* At the default tolerances the regeneration is under-resolved, and with a 100 ps step the trip
+* point of the symmetric schematic came out 3.3 mV off zero at tt. With these tolerances it
+* agrees with a 2 ps step within one bisection step at tt, ss_cold and ff_hot, while the step
+* may still grow to 1 ns between clock edges.
+.option trtol=1 reltol=3e-4
 
 .control
+save v(CLK) v(OUTP) v(OUTN) v(VDD) v(CLOCKDRIVE) v(CM) v(TRIM) v(xdut.TP) v(xdut.TN) i(vdd) i(vclockdrive) i(vtrim)
+
+* TIMING
+* Cycle k evaluates from first_edge + k * period. The control pins change 4 ns into the
+* evaluation, after the decision and before the pump runs, so no pump phase is ever cut short.
+* The decision is read, and the next input set, 1 ns before the next edge.
 let period = 10n
 let first_edge = 2n
+let control_delay = 4n
 let read_delay = 9n
+
+* BISECTION
 let bracket = 0.2
 let steps = 16
-let cycle = 0
+let resolution = 2 * bracket / 2^steps
 
-* FIRST CYCLE
-* The DC solution leaves the SR latch metastable, so the first cycle only sets it, at +200 mV.
-* Every stop is "time ge" after a delete, because "time =" is missed when no time point lands
-* exactly on it, and a stop left standing fires again on every later point.
+* STAGES
+* Each stage holds RST high, then CAL with the input held (FAST for the first of those cycles),
+* and then bisects the trip point with CAL low. The end column holds the input 2 mV inside the
+* trip point at the top (1) or bottom (-1) end of the trim range instead. keep saves TP and TN,
+* and restart starts a new transient from them, both moved up (1) or down (-1) by dTCM.
+* RST is held 200 ns where the trim is near mid-trim and 500 ns where it was left near an end.
+* At power-up it is high from time 0, so 49 reset cycles hold it for 506 ns. coarse_up and
+* to_top together make 64 coarse cycles from mid-trim, as do coarse_down and to_bottom.
+let inside = 2m
+let vcm_up = vcm + dvcm
+let vcm_down = vcm - dvcm
+*                            reset  cal  fast  input   common        end   keep  restart
+compose power_up     values  49     64   16    0       $&vcm         0     0     0
+compose mid_trim     values  20     0    0     0       $&vcm         0     0     0
+compose fine_up      values  0      1    0     0.2     $&vcm         0     0     0
+compose fine_down    values  20     1    0     (-0.2)  $&vcm         0     0     0
+compose coarse_up    values  20     1    1     0.2     $&vcm         0     0     0
+compose to_top       values  0      63   63    0.2     $&vcm         0     0     0
+compose from_top     values  0      64   16    0       $&vcm         0     0     0
+compose coarse_down  values  20     1    1     (-0.2)  $&vcm         0     0     0
+compose to_bottom    values  0      63   63    (-0.2)  $&vcm         0     0     0
+compose from_bottom  values  0      64   16    0       $&vcm         0     1     0
+compose common_up    values  0      0    0     0       $&vcm_up      0     0     0
+compose common_down  values  0      0    0     0       $&vcm_down    0     0     0
+compose common_low   values  20     64   16    0       $&vcm_low     0     0     0
+compose common_high  values  20     64   16    0       $&vcm_high    0     0     0
+compose near_top     values  20     64   16    0       $&vcm         1     0     0
+compose near_bottom  values  50     64   16    0       $&vcm         (-1)  0     0
+compose refresh_up   values  0      8    0     0       $&vcm         0     0     1
+compose refresh_down values  0      8    0     0       $&vcm         0     0     (-1)
+set stages = ( power_up mid_trim fine_up fine_down coarse_up to_top from_top coarse_down
++ to_bottom from_bottom common_up common_down common_low common_high near_top near_bottom
++ refresh_up refresh_down )
+
+* STATE
+* Vectors made during a transient belong to its plot and are gone after the next tran, so
+* whatever a stage carries across a restart is made here.
+let cycles = 1
+foreach stage $stages
+  let row = $stage
+  let cycles = cycles + row[0] + row[1] + steps + 2
+  let trip_$stage = 0
+  let level_$stage = 0
+  let settle_$stage = 65
+end
+let tran_stop = first_edge + (cycles + 1) * period
+let cycle = 0
+let rst_on = 1
+let cal_on = 0
+let fast_on = 0
+let clock_on = 1
+let logic_high = 0
+let tp_kept = 0
+let tn_kept = 0
+
+* POWER-UP
+* Everything starts at 0 V. The first cycle only sets the SR latch.
 let read_time = first_edge + read_delay
 stop when time ge $&read_time
-tran 50p 1u
+tran 100p $&tran_stop 0 1n uic
+let logic_high = v(VDD)[length(time) - 1]
 
-* TRIP POINTS AFTER EACH DECISION
-* The SR latch loads the latch nodes according to the decision it holds, so the trip point
-* depends on the decision before it. Every test cycle follows a cycle at the bracket edge that
-* sets that decision, and the trip point is bisected once after a low and once after a high.
-let pass = 0
-while pass < 2
-  let preset = (2 * pass - 1) * bracket
-  let test = 0
-  while test < steps + 2
-    if test eq 0
-      let level = bracket
-    else
-      if test eq 1
-        let level = -bracket
-      else
-        let level = (low + high) / 2
-      end
-    end
+foreach stage $stages
+  let row = $stage
 
-    alter vdiff dc = $&preset
-    let cycle = cycle + 1
-    let read_time = first_edge + cycle * period + read_delay
+  * RESTART
+  * reset puts every source back to its netlist value, so RST is taken low again before the
+  * transient. The DC solution leaves the SR latch metastable, and the first cycle only sets it.
+  if row[7] ne 0
+    let tp_start = tp_kept + row[7] * dtcm
+    let tn_start = tn_kept + row[7] * dtcm
+    alterparam tp_start = $&tp_start
+    alterparam tn_start = $&tn_start
+    reset
+    alter vrst dc = 0
+    let rst_on = 0
+    let cal_on = 0
+    let fast_on = 0
+    let clock_on = 1
+    let cycle = 0
+    let read_time = first_edge + read_delay
     delete all
     stop when time ge $&read_time
-    resume
-    alter vdiff dc = $&level
-    let cycle = cycle + 1
-    let read_time = first_edge + cycle * period + read_delay
-    delete all
-    stop when time ge $&read_time
-    resume
-    let decision = v(OUTP)[length(time) - 1] gt v(OUTN)[length(time) - 1]
-
-    if test eq 0
-      let decide_high = decision
-    else
-      if test eq 1
-        let low = -bracket
-        let high = bracket
-        if decision eq decide_high
-          break
-        end
-      else
-        if decision eq decide_high
-          let high = level
-        else
-          let low = level
-        end
-      end
-    end
-    let test = test + 1
+    tran 100p $&tran_stop 0 1n
   end
 
+  * HELD INPUT AND COMMON MODE
+  let reset_cycles = row[0]
+  let pump_cycles = row[1]
+  let fast_cycles = row[2]
+  let level = row[3]
+  let common = row[4]
+  if row[5] ne 0
+    let end_trip = trip_to_top
+    if row[5] lt 0
+      let end_trip = trip_to_bottom
+    end
+    let toward_mid = (trip_mid_trim gt end_trip) - (trip_mid_trim lt end_trip)
+    let level = end_trip + toward_mid * inside
+  end
+  alter vcm dc = $&common
+  alter vtrim dc = $&common
+
+  * CYCLES
+  let first_test = reset_cycles + pump_cycles + 1
+  let test = 0
+  let settle = 65
+  let previous = 0
+  let finished = 0
+  let step = 0
+  while finished eq 0
+
+    * NEXT INPUT
+    if (step eq 0) or ((step + 1) ge first_test)
+      let tested = level
+      if (step + 1) ge first_test
+        let tested = bracket
+        if test eq 1
+          let tested = -bracket
+        end
+        if test ge 2
+          let tested = (low + high) / 2
+        end
+      end
+      alter vdiff dc = $&tested
+    end
+    let step = step + 1
+    let cycle = cycle + 1
+
+    * CONTROL PINS
+    let want_rst = step le reset_cycles
+    let want_cal = (step gt reset_cycles) and (step lt first_test)
+    let want_fast = (step gt reset_cycles) and (step le reset_cycles + fast_cycles)
+    if (want_rst ne rst_on) or (want_cal ne cal_on) or (want_fast ne fast_on)
+      let control_time = first_edge + cycle * period + control_delay
+      delete all
+      stop when time ge $&control_time
+      resume
+      let rst_on = want_rst
+      let cal_on = want_cal
+      let fast_on = want_fast
+      let setting = rst_on * logic_high
+      alter vrst dc = $&setting
+      let setting = cal_on * logic_high
+      alter vcal dc = $&setting
+      let setting = fast_on * logic_high
+      alter vfast dc = $&setting
+    end
+
+    * DECISION
+    if (step ge reset_cycles) or (step eq 1)
+      let read_time = first_edge + cycle * period + read_delay
+      delete all
+      stop when time ge $&read_time
+      resume
+      let decision = v(OUTP)[length(time) - 1] gt v(OUTN)[length(time) - 1]
+
+      * CLOCK
+      * CLK is parked low from the second reset cycle to the last, which saves most of their time
+      * steps. The low level of the driver's input is raised while that input is high, so its
+      * waveform stays continuous. The pulse here must match vclockin.
+      let want_clock = (step + 1) gt reset_cycles
+      if want_clock ne clock_on
+        let clock_on = want_clock
+        let clock_low = (1 - clock_on) * logic_high
+        alter @vclockin[pulse] = [ $&logic_high $&clock_low 2n 50p 50p 4.95n 10n ]
+      end
+
+      * SETTLE
+      if (step gt reset_cycles) and (step lt first_test)
+        let index = step - reset_cycles
+        if (index gt 1) and (decision ne previous) and (settle eq 65)
+          let settle = index
+        end
+        let previous = decision
+      end
+
+      * BISECTION
+      if step ge first_test
+        if test eq 0
+          let decide_high = decision
+        end
+        if test eq 1
+          let low = -bracket
+          let high = bracket
+          if decision eq decide_high
+            let finished = 1
+          end
+        end
+        if test ge 2
+          if decision eq decide_high
+            let high = tested
+          else
+            let low = tested
+          end
+        end
+        if test eq steps + 1
+          let finished = 1
+        end
+        let test = test + 1
+      end
+    end
+  end
+
+  * TRIP POINT
   * Both edges decide alike: the trip point lies beyond the edge that decides like the other.
   let bracketed = test eq steps + 2
   if bracketed
@@ -110,28 +305,28 @@ while pass < 2
       let trip = bracket
     end
   end
-  if pass eq 0
-    let trip_after_low = trip
-    let bracketed_after_low = bracketed
-  else
-    let trip_after_high = trip
-    let bracketed_after_high = bracketed
+  let trip_$stage = trip
+  let level_$stage = level
+  let settle_$stage = settle
+  if row[6] ne 0
+    let tp_kept = v(xdut.TP)[length(time) - 1]
+    let tn_kept = v(xdut.TN)[length(time) - 1]
   end
-  let pass = pass + 1
 end
 
 * TOGGLING SEQUENCE
-* Each level is 1 mV past the trip point for the decision held, so the output toggles every
-* cycle. A trip point beyond the bracket cannot be passed by 1 mV, so that side takes the full
-* input swing instead and the sequence still toggles.
+* Each level is 1 mV past the trip point of the last stage, so the output toggles every cycle.
+* A trip point beyond the bracket cannot be passed by 1 mV, so that side takes the full input
+* swing instead and the sequence still toggles.
 let swing = v(CM)[0]
-let rise_level = trip_after_low + 1m
-if bracketed_after_low eq 0
-  let rise_level = swing
-end
-let fall_level = trip_after_high - 1m
-if bracketed_after_high eq 0
-  let fall_level = -swing
+let rise_level = trip + 1m
+let fall_level = trip - 1m
+if bracketed eq 0
+  if trip gt 0
+    let rise_level = swing
+  else
+    let fall_level = -swing
+  end
 end
 
 alter vdiff dc = $&fall_level
@@ -185,11 +380,68 @@ meas tran charge_trim integ i(vtrim) from=$&energy_from to=$&energy_to
 let trim_drawn = -charge_trim * (charge_trim lt 0)
 let energy_fj = 1e15 * (-v(VDD)[0] * charge_vdd - v(CLOCKDRIVE)[0] * charge_clock + v(TRIM)[0] * trim_drawn) / 16
 
+* STEPS AND SPAN
+* A step below the resolution of the bisection is taken at that resolution, so the ratio
+* stays finite.
+let native_mv = -1e3 * trip_mid_trim
+let fine_up_mv = 1e3 * abs(trip_fine_up - trip_mid_trim)
+let fine_down_mv = 1e3 * abs(trip_fine_down - trip_mid_trim)
+let coarse_up_mv = 1e3 * abs(trip_coarse_up - trip_mid_trim)
+let coarse_down_mv = 1e3 * abs(trip_coarse_down - trip_mid_trim)
+let step_mv = max(fine_up_mv, fine_down_mv)
+let step_ratio = max(coarse_up_mv, coarse_down_mv) / max(min(fine_up_mv, fine_down_mv), 1e3 * resolution)
+let trip_top_mv = 1e3 * trip_to_top
+let trip_bottom_mv = 1e3 * trip_to_bottom
+let span_mv = 1e3 * min(abs(trip_to_top - trip_mid_trim), abs(trip_to_bottom - trip_mid_trim))
+let settle_cycles = max(settle_from_top, settle_from_bottom)
+
+* RESIDUAL OFFSET
+let residual_power_up_mv = 1e3 * abs(trip_power_up - level_power_up)
+let residual_from_top_mv = 1e3 * abs(trip_from_top - level_from_top)
+let residual_from_bottom_mv = 1e3 * abs(trip_from_bottom - level_from_bottom)
+let residual_near_top_mv = 1e3 * abs(trip_near_top - level_near_top)
+let residual_near_bottom_mv = 1e3 * abs(trip_near_bottom - level_near_bottom)
+let residual_common_up_mv = 1e3 * abs(trip_common_up - level_common_up)
+let residual_common_down_mv = 1e3 * abs(trip_common_down - level_common_down)
+let residual_common_low_mv = 1e3 * abs(trip_common_low - level_common_low)
+let residual_common_high_mv = 1e3 * abs(trip_common_high - level_common_high)
+let residual_refresh_up_mv = 1e3 * abs(trip_refresh_up - level_refresh_up)
+let residual_refresh_down_mv = 1e3 * abs(trip_refresh_down - level_refresh_down)
+let residual_mv = max(residual_power_up_mv, max(residual_from_top_mv, residual_from_bottom_mv))
+let residual_mv = max(residual_mv, max(residual_near_top_mv, residual_near_bottom_mv))
+let residual_mv = max(residual_mv, max(residual_common_up_mv, residual_common_down_mv))
+let residual_mv = max(residual_mv, max(residual_common_low_mv, residual_common_high_mv))
+let residual_mv = max(residual_mv, max(residual_refresh_up_mv, residual_refresh_down_mv))
+
 * RESULTS
-let native_mv = -1e3 * (trip_after_low + trip_after_high) / 2
-let hysteresis_mv = 1e3 * (trip_after_low - trip_after_high)
 print native_mv
-print hysteresis_mv
+print trip_top_mv
+print trip_bottom_mv
+print fine_up_mv
+print fine_down_mv
+print coarse_up_mv
+print coarse_down_mv
+print settle_power_up
+print settle_from_top
+print settle_from_bottom
+print settle_near_top
+print settle_near_bottom
+print residual_power_up_mv
+print residual_from_top_mv
+print residual_from_bottom_mv
+print residual_near_top_mv
+print residual_near_bottom_mv
+print residual_common_up_mv
+print residual_common_down_mv
+print residual_common_low_mv
+print residual_common_high_mv
+print residual_refresh_up_mv
+print residual_refresh_down_mv
+print residual_mv
+print settle_cycles
+print span_mv
+print step_mv
+print step_ratio
 print tdec_ns
 print energy_fj
 .endc

@@ -13,31 +13,77 @@ KITS = ("sky130", "sg13g2")
 SIZES = {
     "sky130": {
         "clock_n1": (0.42, 0.15), "clock_p1": (0.42, 0.15),
-        "clock_n2": (0.42, 0.15), "clock_p2": (0.84, 0.15),
-        "tail": (1.2, 0.15),
-        "input": (3.0, 0.3),
-        "trim": (0.5, 0.3),
-        "latch_n": (0.7, 0.15), "latch_p": (0.42, 0.15),
+        "clock_n2": (0.42, 0.15), "clock_p2": (0.63, 0.15),
+        "tail": (1.0, 0.15),
+        "input": (2.5, 0.3),
+        "trim": (0.42, 0.5),
+        "latch_n": (0.6, 0.15), "latch_p": (0.42, 0.15),
         "reset": (0.42, 0.15),
-        "buffer_n1": (0.42, 0.15), "buffer_p1": (0.42, 0.15),
-        "buffer_n2": (0.42, 0.15), "buffer_p2": (0.42, 0.15),
-        "nand_n": (0.42, 0.15), "nand_p": (0.42, 0.15),
+        "buffer_n": (0.42, 0.15), "buffer_p": (0.42, 0.15),
+        "nor_n": (0.42, 0.15), "nor_p": (0.42, 0.15),
+        "store_fine_n": (0.42, 0.3), "store_fine_dummy_n": (0.42, 0.15),
+        "store_fine_p": (0.84, 0.35), "store_fine_dummy_p": (0.42, 0.35),
+        "store_coarse_n": (2.0, 0.15), "store_coarse_dummy_n": (1.0, 0.15),
+        "store_coarse_p": (4.0, 0.35), "store_coarse_dummy_p": (2.0, 0.35),
+        "charge_fine_n": (0.42, 0.15), "charge_fine_p": (0.42, 0.35),
+        "charge_coarse_n": (1.0, 0.15), "charge_coarse_p": (6.0, 0.35),
+        "trim_reset_n": (0.84, 0.15), "trim_reset_dummy_n": (0.42, 0.15),
+        "trim_reset_p": (0.84, 0.35), "trim_reset_dummy_p": (0.42, 0.35),
+        "logic_n": (0.42, 0.15), "logic_p": (0.42, 0.15),
+        "kick_n": (0.84, 0.15), "kick_p": (1.26, 0.15),
     },
     "sg13g2": {
         "clock_n1": (0.42, 0.13), "clock_p1": (0.42, 0.13),
         "clock_n2": (0.42, 0.13), "clock_p2": (0.84, 0.13),
         "tail": (1.2, 0.13),
         "input": (3.0, 0.26),
-        "trim": (0.5, 0.26),
+        "trim": (0.42, 0.36),
         "latch_n": (0.7, 0.13), "latch_p": (0.42, 0.13),
         "reset": (0.42, 0.13),
-        "buffer_n1": (0.42, 0.13), "buffer_p1": (0.42, 0.13),
-        "buffer_n2": (0.42, 0.13), "buffer_p2": (0.42, 0.13),
-        "nand_n": (0.42, 0.13), "nand_p": (0.42, 0.13),
+        "buffer_n": (0.42, 0.13), "buffer_p": (0.42, 0.13),
+        "nor_n": (0.42, 0.13), "nor_p": (0.42, 0.13),
+        "store_fine_n": (0.42, 0.26), "store_fine_dummy_n": (0.42, 0.13),
+        "store_fine_p": (0.42, 0.26), "store_fine_dummy_p": (0.42, 0.13),
+        "store_coarse_n": (2.0, 0.13), "store_coarse_dummy_n": (1.0, 0.13),
+        "store_coarse_p": (2.0, 0.13), "store_coarse_dummy_p": (1.0, 0.13),
+        "charge_fine_n": (0.42, 0.13), "charge_fine_p": (0.42, 0.13),
+        "charge_coarse_n": (1.0, 0.13), "charge_coarse_p": (4.0, 0.13),
+        "trim_reset_n": (0.84, 0.13), "trim_reset_dummy_n": (0.42, 0.13),
+        "trim_reset_p": (0.84, 0.13), "trim_reset_dummy_p": (0.42, 0.13),
+        "logic_n": (0.42, 0.13), "logic_p": (0.42, 0.13),
+        "kick_n": (0.84, 0.13), "kick_p": (1.26, 0.13),
     },
 }
 
-PORTS = ("VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN", "TP", "TN")
+# Devices drawn with the low threshold. Every switch on a trim or pump node passes levels near
+# VTRIM, where a standard-threshold transmission gate at 1.62 V and -40 C barely conducts.
+LOW_VT = {
+    "sky130": {size + side for size in ("store_fine", "store_fine_dummy", "store_coarse", "store_coarse_dummy",
+                                        "charge_fine", "charge_coarse", "trim_reset", "trim_reset_dummy")
+               for side in ("_n", "_p")},
+    "sg13g2": set(),
+}
+
+# CAPACITORS
+# MiM width and length in um. The storage capacitor holds the trim; each pump has a
+# capacitor kicked up, one kicked down and, for the coarse pump, one to VSS that sets how far
+# the kick lifts the pump node.
+CAPS = {
+    "sky130": {
+        "storage": (39.0, 39.0),
+        "kick_fine": (1.0, 1.0),
+        "kick_coarse": (7.2, 7.2),
+        "hold_coarse": (12.8, 12.8),
+    },
+    "sg13g2": {
+        "storage": (37.0, 37.0),
+        "kick_fine": (1.0, 1.0),
+        "kick_coarse": (6.6, 6.6),
+        "hold_coarse": (11.7, 11.7),
+    },
+}
+
+PORTS = ("VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN", "CAL", "FAST", "RST", "VTRIM")
 
 
 class KitError(ValueError):
@@ -54,10 +100,35 @@ def _kit_package(kit):
     raise KitError(f"unknown kit '{kit}': Rotrim supports {', '.join(KITS)}")
 
 
-def _mos(kind, size):
+def _mos(kind, size, low_vt=False):
     width, length = size
     params = dict(w=width * h.prefix.µ, l=length * h.prefix.µ, nf=1, family=h.MosFamily.CORE)
+    if low_vt:
+        params["vth"] = h.MosVth.LOW
     return h.Nmos(**params) if kind == "n" else h.Pmos(**params)
+
+
+def _mim(kit, size):
+    width, length = size
+    if kit == "sky130":
+        from sky130_hdl21 import Sky130MimParams
+        from sky130_hdl21.primitives import MIM_M3
+        return MIM_M3(Sky130MimParams(w=width, l=length))
+    from ihp_hdl21 import IhpCapParams
+    from ihp_hdl21.primitives import CAP_CMIM
+    return CAP_CMIM(IhpCapParams(w=width * h.prefix.µ, l=length * h.prefix.µ))
+
+
+INTERNAL = (
+    "clock_bar", "clock", "tail", "int_p", "int_n", "lat_p", "lat_n", "inv_p", "inv_n",
+    "nor_p_mid", "nor_n_mid",
+    "TP", "TN", "pump_p", "pump_n", "pump_pc", "pump_nc",
+    "cal_b", "rst_b", "pulse", "pulse_b", "pulse_late",
+    "store", "store_b", "store_coarse", "store_coarse_b", "charge", "charge_b",
+    "up_p", "up_n", "down_p", "down_n", "kick_p", "kick_p_b", "kick_n", "kick_n_b",
+    "logic_store_mid", "logic_coarse_mid", "logic_down_p_mid", "logic_down_n_mid",
+    "logic_pulse_mid", "logic_charge_mid",
+)
 
 
 def build(kit):
@@ -65,6 +136,7 @@ def build(kit):
     if kit not in SIZES:
         _kit_package(kit)
     sizes = SIZES[kit]
+    caps = CAPS[kit]
     module = h.Module(name="comparator")
     net = {}
     for name in PORTS:
@@ -72,15 +144,19 @@ def build(kit):
         if name in ("VDD", "VSS"):
             direction = h.Inout
         net[name] = module.add(direction(name=name))
-    for name in ("clock_bar", "clock", "tail", "int_p", "int_n", "lat_p", "lat_n", "inv_p", "inv_n", "buf_p", "buf_n",
-                 "nand_p_mid", "nand_n_mid"):
+    for name in INTERNAL:
         net[name] = module.add(h.Signal(name=name))
 
     def nmos(name, size, d, g, s):
-        module.add(_mos("n", sizes[size])(d=net[d], g=net[g], s=net[s], b=net["VSS"]), name=name)
+        device = _mos("n", sizes[size], size in LOW_VT[kit])
+        module.add(device(d=net[d], g=net[g], s=net[s], b=net["VSS"]), name=name)
 
     def pmos(name, size, d, g, s):
-        module.add(_mos("p", sizes[size])(d=net[d], g=net[g], s=net[s], b=net["VDD"]), name=name)
+        device = _mos("p", sizes[size], size in LOW_VT[kit])
+        module.add(device(d=net[d], g=net[g], s=net[s], b=net["VDD"]), name=name)
+
+    def cap(name, size, top, bottom):
+        module.add(_mim(kit, caps[size])(p=net[top], n=net[bottom]), name=name)
 
     # CLOCK BUFFER
     nmos("mclk_n1", "clock_n1", "clock_bar", "CLK", "VSS")
@@ -108,30 +184,110 @@ def build(kit):
     pmos("mrst_in", "reset", "int_n", "clock", "VDD")
 
     # LATCH BUFFERS
-    # Two inverters keep the SR latch off the latch nodes. A NAND input loaded straight onto
-    # lat_p or lat_n has a gate charge that follows the decision it holds, which gave the
-    # trip point about 14 mV of hysteresis; each inverter here starts every evaluation from
-    # the same state, because reset lifts both latch nodes.
-    nmos("mbuf_n1p", "buffer_n1", "inv_p", "lat_p", "VSS")
-    pmos("mbuf_p1p", "buffer_p1", "inv_p", "lat_p", "VDD")
-    nmos("mbuf_n2p", "buffer_n2", "buf_p", "inv_p", "VSS")
-    pmos("mbuf_p2p", "buffer_p2", "buf_p", "inv_p", "VDD")
-    nmos("mbuf_n1n", "buffer_n1", "inv_n", "lat_n", "VSS")
-    pmos("mbuf_p1n", "buffer_p1", "inv_n", "lat_n", "VDD")
-    nmos("mbuf_n2n", "buffer_n2", "buf_n", "inv_n", "VSS")
-    pmos("mbuf_p2n", "buffer_p2", "buf_n", "inv_n", "VDD")
+    # An inverter keeps the SR latch off each latch node. A latch gate loaded straight onto
+    # lat_p or lat_n has a charge that follows the decision it holds, which gave the trip
+    # point about 14 mV of hysteresis; the inverter starts every evaluation from the same
+    # state, because reset lifts both latch nodes.
+    nmos("mbuf_np", "buffer_n", "inv_p", "lat_p", "VSS")
+    pmos("mbuf_pp", "buffer_p", "inv_p", "lat_p", "VDD")
+    nmos("mbuf_nn", "buffer_n", "inv_n", "lat_n", "VSS")
+    pmos("mbuf_pn", "buffer_p", "inv_n", "lat_n", "VDD")
 
     # SR LATCH
-    # buf_p falls when INP wins, which sets OUTP. The falling input drives the transistor
-    # next to the output, so the late input sees the short path.
-    pmos("mnand_pa", "nand_p", "OUTP", "buf_p", "VDD")
-    pmos("mnand_pb", "nand_p", "OUTP", "OUTN", "VDD")
-    nmos("mnand_na", "nand_n", "OUTP", "buf_p", "nand_p_mid")
-    nmos("mnand_nb", "nand_n", "nand_p_mid", "OUTN", "VSS")
-    pmos("mnand_qa", "nand_p", "OUTN", "buf_n", "VDD")
-    pmos("mnand_qb", "nand_p", "OUTN", "OUTP", "VDD")
-    nmos("mnand_ma", "nand_n", "OUTN", "buf_n", "nand_n_mid")
-    nmos("mnand_mb", "nand_n", "nand_n_mid", "OUTP", "VSS")
+    # NOR gates, set by the inverter output that rises: inv_p rises when INP wins and sets OUTP.
+    nmos("mnor_na", "nor_n", "OUTN", "inv_p", "VSS")
+    nmos("mnor_nb", "nor_n", "OUTN", "OUTP", "VSS")
+    pmos("mnor_pa", "nor_p", "OUTN", "inv_p", "nor_p_mid")
+    pmos("mnor_pb", "nor_p", "nor_p_mid", "OUTP", "VDD")
+    nmos("mnor_ma", "nor_n", "OUTP", "inv_n", "VSS")
+    nmos("mnor_mb", "nor_n", "OUTP", "OUTN", "VSS")
+    pmos("mnor_qa", "nor_p", "OUTP", "inv_n", "nor_n_mid")
+    pmos("mnor_qb", "nor_p", "nor_n_mid", "OUTN", "VDD")
+
+    # TRIM NODES
+    cap("cstore_p", "storage", "TP", "VSS")
+    cap("cstore_n", "storage", "TN", "VSS")
+    for side in ("p", "n"):
+        node = "T" + side.upper()
+        nmos(f"mtreset_n{side}", "trim_reset_n", node, "RST", "VTRIM")
+        pmos(f"mtreset_p{side}", "trim_reset_p", node, "rst_b", "VTRIM")
+        nmos(f"mtreset_dn{side}", "trim_reset_dummy_n", node, "rst_b", node)
+        pmos(f"mtreset_dp{side}", "trim_reset_dummy_p", node, "RST", node)
+
+    # PUMPS
+    # Each trim node has a fine and a coarse pump node, charged to VTRIM and then kicked up
+    # or down by its capacitors before it shares its charge with the trim node. The kick on
+    # the coarse pump is a fifth of the supply, which sets the ends of the trim range; the
+    # fine pump's kick is larger, so its steps stay nearly equal across the range.
+    for side in ("p", "n"):
+        node = "T" + side.upper()
+        fine = f"pump_{side}"
+        coarse = f"pump_{side}c"
+        cap(f"ckup_{side}", "kick_fine", fine, f"up_{side}")
+        cap(f"ckdown_{side}", "kick_fine", fine, f"down_{side}")
+        cap(f"ckup_{side}c", "kick_coarse", coarse, f"up_{side}")
+        cap(f"ckdown_{side}c", "kick_coarse", coarse, f"down_{side}")
+        cap(f"chold_{side}c", "hold_coarse", coarse, "VSS")
+        nmos(f"mcharge_n{side}", "charge_fine_n", fine, "charge", "VTRIM")
+        pmos(f"mcharge_p{side}", "charge_fine_p", fine, "charge_b", "VTRIM")
+        nmos(f"mcharge_n{side}c", "charge_coarse_n", coarse, "charge", "VTRIM")
+        pmos(f"mcharge_p{side}c", "charge_coarse_p", coarse, "charge_b", "VTRIM")
+        nmos(f"mstore_n{side}", "store_fine_n", node, "store", fine)
+        pmos(f"mstore_p{side}", "store_fine_p", node, "store_b", fine)
+        nmos(f"mstore_dn{side}", "store_fine_dummy_n", node, "store_b", node)
+        pmos(f"mstore_dp{side}", "store_fine_dummy_p", node, "store", node)
+        nmos(f"mstore_n{side}c", "store_coarse_n", node, "store_coarse", coarse)
+        pmos(f"mstore_p{side}c", "store_coarse_p", node, "store_coarse_b", coarse)
+        nmos(f"mstore_dn{side}c", "store_coarse_dummy_n", node, "store_coarse_b", node)
+        pmos(f"mstore_dp{side}c", "store_coarse_dummy_p", node, "store_coarse", node)
+
+    # PUMP LOGIC
+    # pulse is high while CAL is high and the core resets; pulse_late follows it by two
+    # inverters. The pump nodes charge while neither is high, the storage switches close
+    # while both are, and the kicks follow pulse_late, so a kick is undone only after the
+    # storage switches have opened.
+    def inverter(name, size_n, size_p, out, inp):
+        nmos(f"{name}_n", size_n, out, inp, "VSS")
+        pmos(f"{name}_p", size_p, out, inp, "VDD")
+
+    def nand(name, size_n, size_p, out, a, b, mid):
+        nmos(f"{name}_na", size_n, out, a, mid)
+        nmos(f"{name}_nb", size_n, mid, b, "VSS")
+        pmos(f"{name}_pa", size_p, out, a, "VDD")
+        pmos(f"{name}_pb", size_p, out, b, "VDD")
+
+    def nor(name, size_n, size_p, out, a, b, mid):
+        nmos(f"{name}_na", size_n, out, a, "VSS")
+        nmos(f"{name}_nb", size_n, out, b, "VSS")
+        pmos(f"{name}_pa", size_p, out, a, mid)
+        pmos(f"{name}_pb", size_p, mid, b, "VDD")
+
+    inverter("mcal", "logic_n", "logic_p", "cal_b", "CAL")
+    inverter("mrstinv", "logic_n", "logic_p", "rst_b", "RST")
+    nor("mpulse", "logic_n", "logic_p", "pulse", "clock", "cal_b", "logic_pulse_mid")
+    inverter("mdelay1", "logic_n", "logic_p", "pulse_b", "pulse")
+    inverter("mdelay2", "logic_n", "logic_p", "pulse_late", "pulse_b")
+    nand("mstore", "logic_n", "logic_p", "store_b", "pulse", "pulse_late", "logic_store_mid")
+    inverter("mstoreinv", "logic_n", "logic_p", "store", "store_b")
+    nmos("mcoarse_na", "logic_n", "store_coarse_b", "store", "logic_coarse_mid")
+    nmos("mcoarse_nb", "logic_n", "logic_coarse_mid", "FAST", "VSS")
+    pmos("mcoarse_pa", "logic_p", "store_coarse_b", "store", "VDD")
+    pmos("mcoarse_pb", "logic_p", "store_coarse_b", "FAST", "VDD")
+    inverter("mcoarseinv", "logic_n", "logic_p", "store_coarse", "store_coarse_b")
+    nor("mcharge", "logic_n", "logic_p", "charge", "pulse", "pulse_late", "logic_charge_mid")
+    inverter("mchargeinv", "logic_n", "logic_p", "charge_b", "charge")
+
+    # KICKS
+    # OUTP high means the P side is the stronger, so TP is kicked down and TN up. The outputs
+    # see only minimum gates, because they toggle on every decision.
+    nand("mkick_p", "logic_n", "logic_p", "kick_p_b", "pulse_late", "OUTP", "logic_down_p_mid")
+    inverter("mkickbuf_p", "logic_n", "logic_p", "kick_p", "kick_p_b")
+    inverter("mkickdown_p", "kick_n", "kick_p", "down_p", "kick_p")
+    inverter("mkickup_n", "kick_n", "kick_p", "up_n", "kick_p_b")
+    nand("mkick_n", "logic_n", "logic_p", "kick_n_b", "pulse_late", "OUTN", "logic_down_n_mid")
+    inverter("mkickbuf_n", "logic_n", "logic_p", "kick_n", "kick_n_b")
+    inverter("mkickdown_n", "kick_n", "kick_p", "down_n", "kick_n")
+    inverter("mkickup_p", "kick_n", "kick_p", "up_p", "kick_n_b")
     return module
 
 

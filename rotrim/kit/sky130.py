@@ -23,6 +23,14 @@ LAYERS = {
     "met2_label": (69, 5),
     "via2": (69, 44),
     "met3": (70, 20),
+    "met3_pin": (70, 16),
+    "met3_label": (70, 5),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_pin": (71, 16),
+    "met4_label": (71, 5),
+    "capm": (89, 44),
+    "lvtn": (125, 44),
 }
 
 # RULES
@@ -48,8 +56,13 @@ COLUMN_PITCH = 400            # contact column to gate column
 GATE_CONTACT_GAP = 300        # diffusion to gate licon, above licon.9 and licon.14
 TAP_HEIGHT = 300
 TAP_GAP = 270                 # device diffusion to tap strip
-TRACK_WIDTH = 2 * VIA1_ENCLOSURE + VIA1
-TRACK_PITCH = 400             # met2 keeps 140
+VIA2 = 200
+VIA2_ENCLOSURE = 40           # via2.4, m2 across a track
+VIA2_END_ENCLOSURE = 85       # via2.5, m2 along a track
+VIA2_TOP_ENCLOSURE = 65       # m3.4
+MET3_SPACE = 300              # m3.2
+TRACK_WIDTH = 2 * VIA2_ENCLOSURE + VIA2  # a via2 may land anywhere on a track
+TRACK_PITCH = 420             # met2 keeps 140
 MET1_SPACE = 140              # m1.2
 MET2_SPACE = 140              # m2.2
 MIN_TRACK = 1000
@@ -59,6 +72,10 @@ LINE_SPACE = 170              # li.3
 LINE_END = CONTACT // 2       # ct.4, li1 covers the mcon
 PAD_HALF = VIA1 // 2 + VIA1_END_ENCLOSURE
 RAIL_WIDTH = 480
+LVTN_ENCLOSURE = 180          # lvtn.4b
+LVTN_SPACE = 380              # lvtn.2
+TAP_SPACE = 500               # between two tap strips in one n-well
+RAIL_REACH = 1200             # a rail's via stack beyond the row's end
 
 
 def layer(layout, name):
@@ -105,6 +122,25 @@ def stub(cell, x, start, stop):
     """An li1 line at x from start to stop (either order)."""
     low, high = sorted((start, stop))
     box(cell, "li1", x - LINE_WIDTH // 2, low, x + LINE_WIDTH // 2, high)
+
+
+def track_via2(cell, x, y):
+    """From a met2 track up to met3: via2 and a met3 pad; returns the pad's half width."""
+    square(cell, "via2", x, y, VIA2)
+    box(cell, "met2", x - VIA2 // 2 - VIA2_END_ENCLOSURE, y - TRACK_WIDTH // 2,
+        x + VIA2 // 2 + VIA2_END_ENCLOSURE, y + TRACK_WIDTH // 2)
+    half = VIA2 // 2 + VIA2_TOP_ENCLOSURE
+    box(cell, "met3", x - half, y - half, x + half, y + half)
+    return half
+
+
+def rail_stack(cell, x, y):
+    """From a met1 rail up to met3: via1, a met2 pad, via2; returns the met3 pad's half width."""
+    via1(cell, x, y)
+    half = VIA2 // 2 + VIA2_END_ENCLOSURE
+    box(cell, "met1", x - half, y - half, x + half, y + half)
+    box(cell, "met2", x - half, y - half, x + half, y + half)
+    return track_via2(cell, x, y)
 
 
 def landing(cell, x, y):

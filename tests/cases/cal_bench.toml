@@ -32,6 +32,55 @@ deck = "$deck"
 
 # Wide bounds: the tests judge the figures, these rows only make a missing one fail the run.
 [[spec]]
+name = "residual"
+figure = "cal.residual_mv"
+min = -1
+max = 1000
+unit = "mV"
+
+[[spec]]
+name = "settle"
+figure = "cal.settle_cycles"
+min = 0
+max = 100
+unit = "cycles"
+
+[[spec]]
+name = "span"
+figure = "cal.span_mv"
+min = -1
+max = 1000
+unit = "mV"
+
+[[spec]]
+name = "step"
+figure = "cal.step_mv"
+min = -1
+max = 1000
+unit = "mV"
+
+[[spec]]
+name = "step_ratio"
+figure = "cal.step_ratio"
+min = -1
+max = 1000000
+unit = "ratio"
+
+[[spec]]
+name = "decision_time"
+figure = "cal.tdec_ns"
+min = 0
+max = 100
+unit = "ns"
+
+[[spec]]
+name = "energy"
+figure = "cal.energy_fj"
+min = 0
+max = 10000
+unit = "fJ"
+
+[[spec]]
 name = "native"
 figure = "cal.native_mv"
 min = -1000
@@ -39,13 +88,155 @@ max = 1000
 unit = "mV"
 
 [[spec]]
-name = "decision_time"
-figure = "cal.tdec_ns"
-max = 100
-unit = "ns"
+name = "trip_top"
+figure = "cal.trip_top_mv"
+min = -1000
+max = 1000
+unit = "mV"
 
 [[spec]]
-name = "energy"
-figure = "cal.energy_fj"
-max = 10000
-unit = "fJ"
+name = "trip_bottom"
+figure = "cal.trip_bottom_mv"
+min = -1000
+max = 1000
+unit = "mV"
+
+[[spec]]
+name = "fine_up"
+figure = "cal.fine_up_mv"
+min = -1
+max = 1000
+unit = "mV"
+
+[[spec]]
+name = "fine_down"
+figure = "cal.fine_down_mv"
+min = -1
+max = 1000
+unit = "mV"
+
+[[spec]]
+name = "coarse_up"
+figure = "cal.coarse_up_mv"
+min = -1
+max = 1000
+unit = "mV"
+
+[[spec]]
+name = "coarse_down"
+figure = "cal.coarse_down_mv"
+min = -1
+max = 1000
+unit = "mV"
+
+[[spec]]
+name = "settle_power_up"
+figure = "cal.settle_power_up"
+min = 0
+max = 100
+unit = "cycles"
+
+[[spec]]
+name = "settle_from_top"
+figure = "cal.settle_from_top"
+min = 0
+max = 100
+unit = "cycles"
+
+[[spec]]
+name = "settle_from_bottom"
+figure = "cal.settle_from_bottom"
+min = 0
+max = 100
+unit = "cycles"
+
+[[spec]]
+name = "settle_near_top"
+figure = "cal.settle_near_top"
+min = 0
+max = 100
+unit = "cycles"
+
+[[spec]]
+name = "settle_near_bottom"
+figure = "cal.settle_near_bottom"
+min = 0
+max = 100
+unit = "cycles"
+
+[[spec]]
+name = "residual_power_up"
+figure = "cal.residual_power_up_mv"
+min = -1
+max = 1000
+unit = "mV"
+
+[[spec]]
+name = "residual_from_top"
+figure = "cal.residual_from_top_mv"
+min = -1
+max = 1000
+unit = "mV"
+
+[[spec]]
+name = "residual_from_bottom"
+figure = "cal.residual_from_bottom_mv"
+min = -1
+max = 1000
+unit = "mV"
+
+[[spec]]
+name = "residual_near_top"
+figure = "cal.residual_near_top_mv"
+min = -1
+max = 1000
+unit = "mV"
+
+[[spec]]
+name = "residual_near_bottom"
+figure = "cal.residual_near_bottom_mv"
+min = -1
+max = 1000
+unit = "mV"
+
+[[spec]]
+name = "residual_common_up"
+figure = "cal.residual_common_up_mv"
+min = -1
+max = 1000
+unit = "mV"
+
+[[spec]]
+name = "residual_common_down"
+figure = "cal.residual_common_down_mv"
+min = -1
+max = 1000
+unit = "mV"
+
+[[spec]]
+name = "residual_common_low"
+figure = "cal.residual_common_low_mv"
+min = -1
+max = 1000
+unit = "mV"
+
+[[spec]]
+name = "residual_common_high"
+figure = "cal.residual_common_high_mv"
+min = -1
+max = 1000
+unit = "mV"
+
+[[spec]]
+name = "residual_refresh_up"
+figure = "cal.residual_refresh_up_mv"
+min = -1
+max = 1000
+unit = "mV"
+
+[[spec]]
+name = "residual_refresh_down"
+figure = "cal.residual_refresh_down_mv"
+min = -1
+max = 1000
+unit = "mV"

@@ -1,0 +1,211 @@
+import math
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from rotrim.block import comparator
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "comparator" / "hold.sp"
+CONFIG = ROOT / "tests" / "cases" / "hold_bench.toml"
+NETLIST = ROOT / "cells" / "sky130" / "comparator.spice"
+LIMITS = ROOT / "signoff" / "comparator_sky130.limits.toml"
+CHANGES = ("tp_clk_low_mv", "tn_clk_low_mv", "tp_clk_high_mv", "tn_clk_high_mv")
+FIGURES = ("tp_start_v", "tn_start_v") + CHANGES + ("droop_mv", "droop_gmin17_mv", "cm_drift_mv")
+VDD = 1.8
+HOLD = 100e-6
+VCM = 1.0
+
+# MiM at the nominal cap corner, 2 fF/um2 over the storage square grown by 0.15 um. The switch
+# junctions and the trim gate add under 1 %.
+SIDE = comparator.CAPS["sky130"]["storage"][0] + 0.15
+STORAGE = 2e-15 * SIDE ** 2
+
+# A resistor of this size between a trim node and the internal clock moves the node by a little
+# over 1 mV in the hold where the clock sits at the far rail.
+LEAK = round(36e9 * (37.15 / SIDE) ** 2, -8)
+
+
+def figures(text, names=FIGURES):
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*(\w+)\s*=(.*)$", line)
+        if not match or match.group(1) not in names:
+            continue
+        name, words = match.group(1), match.group(2).split()
+        try:
+            value = float(words[0])
+        except (IndexError, ValueError):
+            raise ValueError(f"{name} has no number: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite: {line.strip()!r}")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"no value printed for {', '.join(missing)}")
+    return values
+
+
+def simulate(folder, *edits, netlist_line=None):
+    text = DECK.read_text()
+    for pattern, new in edits:
+        text, count = re.subn(pattern, new, text, flags=re.MULTILINE)
+        assert count == 1, f"the deck no longer holds exactly one {pattern!r}"
+    deck = folder / "hold.sp"
+    deck.write_text(text)
+
+    config = CONFIG
+    if netlist_line:
+        cells = folder / "cells"
+        cells.mkdir()
+        netlist, count = re.subn(r"^\.ENDS", netlist_line + "\n.ENDS", NETLIST.read_text(),
+                                 flags=re.MULTILINE | re.IGNORECASE)
+        assert count == 1, "the netlist no longer holds exactly one .ENDS"
+        (cells / "comparator.spice").write_text(netlist)
+        settings, count = re.subn(r'^schematic = .*$', f'schematic = "{cells}/{{cell}}.spice"',
+                                  CONFIG.read_text(), flags=re.MULTILINE)
+        assert count == 1, "the configuration no longer holds exactly one schematic"
+        config = folder / "hold_bench.toml"
+        config.write_text(settings)
+
+    command = [
+        "signoff", "sim", str(config), "hold", "--schematic", "--corner", "tt", "-j", "1",
+        "-D", f"deck={deck}", "--out", str(folder / "run"),
+    ]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    logs = list((folder / "run" / "spec" / "hold").glob("*/run.log"))
+    assert len(logs) == 1, f"expected one run, found {logs}"
+    return figures(logs[0].read_text())
+
+
+def droop_limit():
+    rows = tomllib.loads(LIMITS.read_text())["spec"]
+    return next(row["max"] for row in rows if row["name"] == "droop")
+
+
+def rc_change_mv(start, target):
+    return 1e3 * (target - start) * -math.expm1(-HOLD / (LEAK * STORAGE))
+
+
+def larger_cm(values):
+    low = (values["tp_clk_low_mv"] + values["tn_clk_low_mv"]) / 2
+    high = (values["tp_clk_high_mv"] + values["tn_clk_high_mv"]) / 2
+    return low if abs(low) >= abs(high) else high
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("nominal"))
+
+
+@pytest.fixture(scope="module")
+def half_step(tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("half_step"), (r"^let hold_step = 1u$", "let hold_step = 0.5u"))
+
+
+@pytest.fixture(scope="module")
+def leak_tp(tmp_path_factory):
+    # The internal clock follows CLK, so the CLK low hold pulls TP down by its whole voltage and
+    # the CLK high hold pulls it up by a third of that.
+    return simulate(tmp_path_factory.mktemp("leak_tp"), netlist_line=f"rknown TP clock {LEAK:g}")
+
+
+@pytest.fixture(scope="module")
+def leak_tn(tmp_path_factory):
+    # The CLK high hold pulls TN up by VDD - TN, nearly twice the pull down of the CLK low hold.
+    return simulate(tmp_path_factory.mktemp("leak_tn"), netlist_line=f"rknown TN clock {LEAK:g}")
+
+
+# STARTING POINT
+def test_hold_starts_at_the_top_end(nominal):
+    assert nominal["tp_start_v"] > VCM + 0.3
+    assert nominal["tn_start_v"] < VCM - 0.3
+
+
+# GMIN AND STEP
+def test_droop_agrees_across_gmin(nominal):
+    assert abs(nominal["droop_mv"] - nominal["droop_gmin17_mv"]) < 0.05
+    # Equal figures would mean that neither option reached its hold.
+    assert nominal["droop_mv"] != nominal["droop_gmin17_mv"]
+
+
+def test_droop_holds_at_half_step(nominal, half_step):
+    assert abs(half_step["droop_mv"] - nominal["droop_mv"]) < 0.01
+
+
+# KNOWN LEAK
+def test_known_leak_on_tp_matches_rc(nominal, leak_tp):
+    low = rc_change_mv(leak_tp["tp_start_v"], 0)
+    high = rc_change_mv(leak_tp["tp_start_v"], VDD)
+    assert leak_tp["tp_clk_low_mv"] - nominal["tp_clk_low_mv"] == pytest.approx(low, rel=0.03)
+    assert leak_tp["tp_clk_high_mv"] - nominal["tp_clk_high_mv"] == pytest.approx(high, rel=0.03)
+    assert leak_tp["tn_clk_low_mv"] == pytest.approx(nominal["tn_clk_low_mv"], abs=0.005)
+
+
+def test_known_leak_on_tn_matches_rc(nominal, leak_tn):
+    low = rc_change_mv(leak_tn["tn_start_v"], 0)
+    high = rc_change_mv(leak_tn["tn_start_v"], VDD)
+    assert leak_tn["tn_clk_low_mv"] - nominal["tn_clk_low_mv"] == pytest.approx(low, rel=0.03)
+    assert leak_tn["tn_clk_high_mv"] - nominal["tn_clk_high_mv"] == pytest.approx(high, rel=0.03)
+    assert leak_tn["tp_clk_high_mv"] == pytest.approx(nominal["tp_clk_high_mv"], abs=0.005)
+
+
+def test_leak_just_past_the_limit_exceeds_it(nominal, leak_tp, leak_tn):
+    limit = droop_limit()
+    assert nominal["droop_mv"] < limit
+    assert limit < leak_tn["droop_mv"] < 1.3 * limit
+    assert limit < leak_tp["droop_mv"] < 1.5 * limit
+
+
+# LARGER OF NODES AND HOLDS
+def test_droop_is_the_largest_change(nominal, leak_tp, leak_tn):
+    for values in (nominal, leak_tp, leak_tn):
+        largest = max(abs(values[name]) for name in CHANGES)
+        assert values["droop_mv"] == pytest.approx(largest, rel=1e-6)
+
+
+def test_droop_picks_tp_with_clock_low(leak_tp):
+    assert leak_tp["droop_mv"] == pytest.approx(-leak_tp["tp_clk_low_mv"], rel=1e-6)
+    assert leak_tp["droop_gmin17_mv"] == pytest.approx(leak_tp["droop_mv"], abs=0.05)
+
+
+def test_droop_picks_tn_with_clock_high(leak_tn):
+    assert leak_tn["droop_mv"] == pytest.approx(leak_tn["tn_clk_high_mv"], rel=1e-6)
+    assert leak_tn["droop_gmin17_mv"] == pytest.approx(leak_tn["droop_mv"], abs=0.05)
+
+
+def test_cm_drift_keeps_the_sign_of_the_larger_hold(nominal, leak_tp, leak_tn):
+    for values in (nominal, leak_tp, leak_tn):
+        assert values["cm_drift_mv"] == pytest.approx(larger_cm(values), rel=1e-6)
+    assert leak_tp["cm_drift_mv"] < -0.5
+    assert leak_tn["cm_drift_mv"] > 0.4
+
+
+# FIGURE PARSER
+def test_parser_reads_printed_figures():
+    text = "\n".join(f"{name} = {index}.5e-02" for index, name in enumerate(FIGURES)) + "\n"
+    values = figures(text)
+    assert values["tp_start_v"] == 0.005
+    assert values["cm_drift_mv"] == pytest.approx(0.085)
+
+
+def printed(**changes):
+    values = {name: "1.0e-02" for name in FIGURES} | changes
+    return "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None)
+
+
+@pytest.mark.parametrize("text", [
+    printed(droop_mv=None),
+    printed(droop_gmin17_mv=None),
+    printed(cm_drift_mv=""),
+    printed(droop_mv="garbage"),
+    printed(tn_clk_high_mv="nan"),
+    printed(tp_start_v="inf"),
+])
+def test_parser_refuses_missing_or_garbled(text):
+    with pytest.raises(ValueError):
+        figures(text)
