@@ -1,10 +1,10 @@
-import math
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+from printed import read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "comparator" / "cal.sp"
@@ -29,23 +29,7 @@ CORES = 3
 
 
 def figures(text, names=PRINTED):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"\s*(\w+)\s*=(.*)$", line)
-        if not match or match.group(1) not in names:
-            continue
-        name, words = match.group(1), match.group(2).split()
-        try:
-            value = float(words[0])
-        except (IndexError, ValueError):
-            raise ValueError(f"{name} has no number: {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite: {line.strip()!r}")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ValueError(f"no value printed for {', '.join(missing)}")
-    return values
+    return read_figures(text, names)
 
 
 def stage_ends(text):

@@ -5,6 +5,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
+from printed import read_figures
 
 from rotrim.block import comparator
 
@@ -30,23 +31,7 @@ LEAK = round(36e9 * (37.15 / SIDE) ** 2, -8)
 
 
 def figures(text, names=FIGURES):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"\s*(\w+)\s*=(.*)$", line)
-        if not match or match.group(1) not in names:
-            continue
-        name, words = match.group(1), match.group(2).split()
-        try:
-            value = float(words[0])
-        except (IndexError, ValueError):
-            raise ValueError(f"{name} has no number: {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite: {line.strip()!r}")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ValueError(f"no value printed for {', '.join(missing)}")
-    return values
+    return read_figures(text, names)
 
 
 def simulate(folder, *edits, netlist_line=None):
