@@ -22,19 +22,27 @@ Each landing records the wall time of ``.ci/run`` per configuration, faults incl
      - 2 cores (the same machine under taskset)
      - comparator_sky130: drc, lvs, pex and 43 runs of bench cal (2.3 of signoff run)
      - 3.8 for the whole of ``.ci/run``, with 1.2 of pytest
-   * - calibrated SKY130 comparator, benches cal and hold, three faults (this landing)
+   * - calibrated SKY130 comparator, benches cal and hold, three faults (commit bd531d3)
      - 8 cores
      - comparator_sky130: drc, lvs, pex, 43 runs of bench cal (about 2.5 min each on the extracted
        netlist), 43 runs of bench hold and three faults, ``signoff run`` on the working tree
        before commit bd531d3: spec 22.4, faults 7.8, 31 in all
      - pytest 6.5 (six cal-bench and four hold-bench simulations, MiM sign-off checks); the whole
        of ``.ci/run`` on the landing commit is in the landing note
-   * - calibrated SKY130 comparator (this landing), estimate
+   * - calibrated SKY130 comparator (commit bd531d3), estimate
      - 2 cores
      - about 140 core-minutes of simulation in signoff run, so about 70
      - about 80 for the whole of ``.ci/run``, over the 60 minutes of the plan; not measured
+   * - calibrated SKY130 comparator, shielded core, storage capacitors on VTRIM (this landing)
+     - 8 cores
+     - comparator_sky130: drc, lvs, pex, 43 runs of bench cal (about 4 min each, eight at a
+       time), 43 runs of bench hold and three faults,
+       ``signoff run`` on the working tree before the commit: spec 19.7, faults 6.9
+     - pytest about 9 (seven cal-bench and four hold-bench simulations, three at a time)
 
 Each cal run simulates about 940 clock cycles with tight tolerances (``trtol=1``,
 ``reltol=3e-4``), which the trip point needs at a 100 ps print step. The 40 mismatch samples of
-bench cal are most of the time.
+bench cal are most of the time. Since this landing a sample skips the two calibrations at the
+ends of the common-mode range (about 200 cycles), and a calibrated stage's bisection probes the
+held input +-4 mV before halving, which takes 13 decisions instead of 18.
 

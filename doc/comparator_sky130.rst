@@ -5,8 +5,8 @@ The core is a StrongARM latch with a clocked NMOS tail, an NMOS input pair, a tr
 internal trim nodes TP and TN, cross-coupled inverters and four PMOS reset devices, behind its
 own two-stage clock buffer. Each latch node drives one inverter, and the two inverters set an SR
 latch of NOR gates, which holds OUTP and OUTN for the whole cycle. Each trim node has a 3.0 pF
-MiM storage capacitor to VSS, a reset transmission gate to VTRIM, and a fine and a coarse pump
-that move it one step in every reset phase while CAL is high.
+MiM storage capacitor returning to VTRIM, a reset transmission gate to VTRIM, and a fine and a
+coarse pump that move it one step in every reset phase while CAL is high.
 
 Pins
 ----
@@ -31,7 +31,8 @@ Pins
    * - RST
      - TP and TN to VTRIM
    * - VTRIM
-     - mid-trim reference, tied to the input's common-mode reference
+     - mid-trim reference, tied to the input's common-mode reference and decoupled by at least
+       100 pF at the pin
 
 Calibration
 -----------
@@ -42,6 +43,15 @@ CAL is then high for 64 cycles with FAST high for the first 16. OUTP high moves 
 up, so the loop stops where the trip point equals the held input (0 V to cancel the offset, or a
 programmed offset). A refresh is 8 fine cycles.
 
+The design is calibrated at the signal's common mode, anywhere from 0.9 to 1.1 V. After a
+calibration the input common mode may move by dVCM = 15 mV either way, and a refresh corrects a
+drift of both trim nodes by up to dTCM = 10 mV. Both were 25 mV and 20 mV in the previous
+landing. In samples with a large native offset the trim moves far from mid-range, where a move
+of the input common mode or of the trim nodes' common mode shifts the trip point most: a sample
+with -27 mV of native offset kept 1.9 mV after a refresh from -20 mV, and one with -4 mV kept
+1.5 mV after a 25 mV common-mode move (``signoff run`` of this landing's design with the
+previous statements, 2026-12-23).
+
 Each pump node is charged to VTRIM while the core evaluates. In the reset phase a kick capacitor
 lifts or drops it, as the latched decision says, and a storage switch shares its charge with the
 trim node. The kick is the same for both nodes and both directions, so a step moves TP and TN by
@@ -49,6 +59,24 @@ equal and opposite amounts and their common mode is pulled back towards VTRIM. A
 pumped past the level its kicked pump node reaches, so the coarse pump, whose kick capacitor is a
 fifth of its total, stops at a symmetric clamp of about 0.35 V around VTRIM. The fine pump has no
 hold capacitor, so its kick is larger and its steps stay nearly equal across the range.
+
+The storage capacitors return to VTRIM rather than VSS. VTRIM follows the input's common mode,
+so when the common mode moves after calibration the stored trim moves with it and the trim pair
+stays at the input pair's bias. With the capacitors on VSS, a move of 25 mV left 3.6 to 3.8 mV
+of error in a sample with 18 mV of native offset; with them on VTRIM, 1.1 to 1.4 mV (bench
+``cal`` run by hand on the extracted netlist of the previous landing with the capacitors'
+lower terminal moved, sample 31, 2026-12-22). The price is a
+requirement on the pin: the pumps' precharge draws charge from VTRIM at every evaluation edge,
+and that charge reaches both trim nodes. Near an end of the range, where the two trim devices
+conduct very differently, the common-mode disturbance becomes a differential one. With 10 pF at
+the pin a programmed offset 2 mV inside the bottom end settled 7 mV short in one sample of an
+intermediate design (trim stacks of 0.42/0.4, hand runs of sample 5); with 30 pF or 100 pF it
+settled within 0.2 mV. The design asks for 100 pF, and bench ``cal`` has it.
+
+Each trim device is two 0.42/0.3 gates in series, which lowers the trim gain by about a
+quarter from the single 0.42/0.5 device of the previous landing (span 52 mV instead of 70 mV at
+tt) and the fine step with it (0.35 mV instead of 0.44 mV). One gate column of the layout holds
+at most about 0.5 um of gate length, so the longer device is drawn as a stack.
 
 We chose geometric steps, with the clamp set by a capacitor ratio, because the steps, the step
 ratio and the clamp then follow capacitor ratios and the supply, not device currents. The cost is
@@ -87,8 +115,8 @@ Sizes
      - 1.0/0.15
    * - input pair, each
      - 2.5/0.3
-   * - trim pair, each
-     - 0.42/0.5
+   * - trim pair, each side two in series
+     - 0.42/0.3
    * - NMOS latch, each
      - 0.6/0.15
    * - PMOS latch, reset devices, latch inverters, NOR gates, pump logic
@@ -118,7 +146,7 @@ Sizes
    * - coarse hold, each node
      - 12.8
 
-The trim gain is about 0.1 mV of trip point per mV of TP - TN. The energy at ff_hot set the core
+The trim gain is about 0.09 mV of trip point per mV of TP - TN. The energy at ff_hot set the core
 sizes: adding the pump's clock gate and the kick NANDs cost about 7 fJ on the schematic, which
 the NOR latch (one inverter per side instead of two) and the smaller tail, input pair, NMOS latch
 and clock buffer paid back. The input pair at 2.5/0.3 raises the native offset spread by about
@@ -136,7 +164,7 @@ join the core's tracks to the pump row's, and risers on met3 join the pump row t
 plates, a via3 and met4 reaching each top plate. The MiM capacitors come from
 ``rotrim/prim/mim.py``.
 
-Three findings on the extracted netlist set the layout:
+Four findings on the extracted netlist set the layout:
 
 - A clock track two levels from lat_p and four from lat_n gave 9 mV of systematic offset (lat_p
   coupled 0.64 fF to the clock, lat_n 0.21 fF). The clock track is now held between the two latch
@@ -146,6 +174,13 @@ Three findings on the extracted netlist set the layout:
   gave every pump cycle a 0.3 mV push in one direction whatever the decision. The pump row now
   packs the P side and gives each N-side net its twin's level, and the pump nodes keep a level
   away from every switching net. The steps became equal up and down.
+- The pump row's ``pulse`` track, which falls at every evaluation edge while CAL is high, coupled
+  0.053 fF onto lat_n and 0.002 fF onto lat_p across the gap between the rows, where the core's
+  top channel had no metal 2 above it. That moved the trip point by about 1 mV whenever CAL was
+  high, so every calibration settled about 1 mV off. Removing that one capacitor from the
+  extracted netlist took the residual at tt from 2.00 to 0.92 mV. A metal 2 plate on VDD over
+  the joined VDD rails now shields the core from the pump row's tracks. The largest coupling of
+  a pump control net to a latch or integration node is now 0.002 fF.
 - Long pump-node tracks coupled to the kick lines and made the fine step 0.65 mV. The fine
   switches now sit at the outer end of the row, under the fine capacitors, which shortened those
   tracks, and the storage capacitors grew from 37 to 39 um.
@@ -154,8 +189,9 @@ Figures
 -------
 
 From ``signoff run signoff/comparator_sky130.toml`` on the working tree of this landing, before
-its commit, 2026-12-22, on the extracted netlist (SIGNOFF FAIL: the residual rows, the Monte Carlo
-fine step and two faults are open in ``signoff/pending``). The hold figures are at 85 C.
+its commit, 2026-12-23, on the extracted netlist (SIGNOFF FAIL: the Monte Carlo fine step and
+step ratio are open in ``signoff/pending``, with the rows not built yet). The hold figures are
+at 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -166,63 +202,68 @@ fine step and two faults are open in ``signoff/pending``). The hold figures are 
      - ff_hot
      - tt, 40 samples
    * - cal.residual_mv
-     - 2.00
-     - 1.85
-     - 2.02
-     - 1.58 to 4.98
+     - 0.85
+     - 0.87
+     - 0.66
+     - 0.29 to 1.09
    * - cal.settle_cycles
      - 6
-     - 10
-     - 6
-     - 6 to 8
+     - 9
+     - 5
+     - 6 to 10
    * - cal.span_mv
-     - 69.8
-     - 63.6
-     - 69.4
-     - 60.9 to 75.6
+     - 52.1
+     - 44.1
+     - 55.3
+     - 46.0 to 59.0
    * - cal.step_mv
-     - 0.44
-     - 0.41
-     - 0.45
-     - 0.38 to 0.56
+     - 0.35
+     - 0.29
+     - 0.38
+     - 0.23 to 0.50
    * - cal.step_ratio
-     - 24.5
-     - 20.7
-     - 23.5
-     - 22.4 to 34.4
+     - 23.4
+     - 15.2
+     - 23.6
+     - 19.8 to 47.9
    * - cal.tdec_ns
-     - 1.41
-     - 2.59
-     - 0.99
-     - 1.38 to 1.52
+     - 1.43
+     - 2.60
+     - 1.00
+     - 1.38 to 1.49
    * - cal.energy_fj
-     - 231.4
-     - 182.7
-     - 289.5
-     - 230.5 to 232.9
+     - 234.7
+     - 185.5
+     - 293.3
+     - 233.6 to 236.7
    * - hold.droop_mv
      - 0.255
      - 0.253
      - 0.278
-     - 0.252 to 0.262
+     - 0.252 to 0.264
    * - native offset (mV, information)
-     - -1.31
-     - -0.72
-     - -1.69
+     - -0.60
+     - -0.31
+     - -0.84
      -
 
-The common-mode drift in hold is -0.24 mV per 100 us at tt (2.4 V/s), so a refresh that corrects
-dTCM = 20 mV of drift allows T_full of about 8 ms at 85 C. The block measures 6934 um2, most of it
-the two 39 um storage capacitors.
+The common-mode drift in hold is -0.24 mV per 100 us at tt (2.4 V/s), so with dTCM = 10 mV
+T_full is about 4 ms at 85 C. The block measures 6934 um2, most of it the two 39 um storage
+capacitors.
 
-The residual rows are not met. The programmed offset 2 mV inside the top end misses by 2.0 mV,
-because the coarse steps approach the clamp geometrically and the fine steps near the end are
-small (design review C4). In the samples the worst case is the trip point after the input common
-mode moves by dVCM = 25 mV, which grows with the native offset (3.9 mV at -18 mV). Every case also
-carries about 0.8 mV between the trip point with the pumps running and with CAL low, whose source
-we have not found yet. The faults ``storage_cap_quarter`` (fine step 1.53 mV at tt) is caught;
-``input_w_half`` cannot be, while residual_offset fails without it, and ``storage_switch_min_l``
-moves the droop by 0.004 mV, because the storage switches are held deep off.
+Every residual case is met at the corners and in the samples. Two Monte Carlo rows are not:
+the fine step reads 0.503 mV in one sample and the step ratio 47.9 and 41.4 in two. In those
+samples the two fine steps differ although the trim nodes move equally. In sample 19, TP - TN
+moved by 3.75 mV each way, and the trip point moved by 0.231 mV up and 0.160 mV down. The same
+state read 3.88 mV with the deck's search and 3.70 mV with a plain 16-step bisection (hand runs
+of sample 19), so the trip point of such a sample depends on the decisions before it by up to
+about 0.2 mV. We have not yet found the node that keeps this memory. The nominal corners show
+no such difference (0.34 and 0.35 mV at tt).
+
+The fault ``storage_cap_quarter`` is caught by the fine step (1.05 to 1.37 mV), and
+``input_w_half`` by the residual (17.8 to 31.7 mV), because its native offset lies beyond the
+clamped range. ``storage_switch_min_l`` moves the droop at ff_hot from 0.278 to 0.282 mV, because
+the storage switches are held deep off, and stays listed.
 
 Bench
 -----
@@ -236,3 +277,11 @@ the regeneration was under-resolved and the schematic showed a false 3.3 mV trip
 ``hold`` (``benches/comparator/hold.sp``) drives to the top end, then holds 100 us four times from
 ``.ic``: CLK parked low and high, at gmin 1e-15 and 1e-17 S. ``option gmin`` must follow
 ``reset``, or ``reset`` drops it.
+
+Each bisection first tests the two edges of the +-200 mV bracket. A stage whose held input lies
+inside the bracket then tests that input -4 mV and +4 mV, because a calibrated trip point lies a
+few steps from it, and the search ends when the bracket is narrower than 24 uV. A calibrated
+stage takes 13 decisions instead of the 18 of a plain 16-step bisection. A mismatch sample skips
+the two calibrations at the ends of the common-mode range, which the corners cover, as the
+specification's method states. The deck learns that it runs a sample from ``MC_MM_SWITCH``,
+which ``signoff`` sets.

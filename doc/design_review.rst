@@ -23,8 +23,10 @@ issue that builds it is named.
      - Reset cannot set mid-trim, and no bench sees it
      - blocks residual_offset
      - Reset transmission gate sized for five time constants at ss_cold; power-up start with uic
-     - bench ``cal`` starts one transient from TP = TN = 0 V with uic, holds RST 500 ns and runs
-       the protocol; its error is ``residual_power_up_mv`` inside ``cal.residual_mv``
+     - bench ``cal`` starts one transient from TP = TN = 0 V with uic and VTRIM at its level
+       (the storage capacitors return to VTRIM, so a rising VTRIM would lift the nodes and hide
+       the reset), holds RST 500 ns and runs the protocol; its error is
+       ``residual_power_up_mv`` inside ``cal.residual_mv``
    * - R3
      - The minimum-L patch fails no row when the switch is held deep off
      - blocks a fault
@@ -36,7 +38,8 @@ issue that builds it is named.
      - The drive to the ends never reaches them
      - blocks a fault and settle
      - Pump keeps TP + TN and stops at a symmetric clamp around VTRIM
-     - rows trim_range and settle, and fault ``input_w_half`` on residual_offset
+     - rows trim_range and settle, and fault ``input_w_half`` on residual_offset (caught: 17.8 to
+       31.7 mV against 1.5 mV)
    * - R5
      - A figure without a value voids the run
      - breaks CI
@@ -93,7 +96,7 @@ The run that shows each is named here. C2 waits for the trim store.
        direction is never corrected and the trim pair turns off after tens of milliseconds
      - A full calibration at least every T_full, from the drift that a refresh still corrects
        (dTCM) and the common-mode drift rate at 85 C
-     - bench ``cal`` restarts from ``.ic`` of TP and TN both moved by +dTCM and by -dTCM (20 mV)
+     - bench ``cal`` restarts from ``.ic`` of TP and TN both moved by +dTCM and by -dTCM (10 mV)
        and runs 8 fine cycles (``residual_refresh_up_mv``, ``residual_refresh_down_mv``);
        bench ``hold`` prints ``hold.cm_drift_mv``
    * - C2
@@ -106,9 +109,11 @@ The run that shows each is named here. C2 waits for the trim store.
      - The trim is right only at the input common mode it was calibrated at, because gm_input
        follows VCM while gm_trim follows VTRIM
      - VTRIM tied to the input's common-mode reference, a stated calibration range and a
-       stated move of +-dVCM after calibration
-     - bench ``cal`` calibrates at 0.9 and 1.1 V and bisects at +-dVCM (25 mV) after a
-       calibration at 1.0 V; the errors are inside ``cal.residual_mv``
+       stated move of +-dVCM after calibration. The storage capacitors return to VTRIM, so the
+       stored trim follows the common mode
+     - bench ``cal`` calibrates at 0.9 and 1.1 V at the three corners, and bisects at +-dVCM
+       (15 mV) after a calibration at 1.0 V at the corners and in every sample; the errors are
+       inside ``cal.residual_mv``
    * - C4
      - Pump packets that depend on the node's distance to a rail make steps unequal near the
        ends, so a programmed offset near an end can miss by more than the residual limit

@@ -38,7 +38,18 @@ def stage_ends(text):
     return {stage: tuple(map(float, numbers)) for stage, *numbers in found}
 
 
-def simulate(folder, *edits):
+def sample_config(folder):
+    """The test configuration without the rows that a mismatch sample does not print."""
+    text = CONFIG.read_text()
+    for row in ("residual_common_low", "residual_common_high"):
+        text, count = re.subn(rf'\[\[spec\]\]\nname = "{row}"\n(?:[^\n\[]+\n)*\n?', "", text)
+        assert count == 1, row
+    config = folder / "cal_bench.toml"
+    config.write_text(text)
+    return config
+
+
+def simulate(folder, *edits, sampled=False):
     text = DECK.read_text()
     for pattern, new in edits:
         text, count = re.subn(pattern, new, text, flags=re.MULTILINE)
@@ -46,8 +57,9 @@ def simulate(folder, *edits):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "cal.sp"
     deck.write_text(text)
+    config = sample_config(folder) if sampled else CONFIG
     command = [
-        "signoff", "sim", str(CONFIG), "cal", "--schematic", "--corner", "tt",
+        "signoff", "sim", str(config), "cal", "--schematic", "--corner", "tt",
         "--samples", "0", "--seed", "1", "-D", f"deck={deck}", "--out", str(folder / "run"),
     ]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1200)
@@ -94,7 +106,7 @@ RUNS = {
         stage_row("refresh_up", cal="0"),
         stage_row("refresh_down", cal="0", restart="1e-9"),
         (r"^(    let tn_start = tn_kept) \+ (row\[7\] \* dtcm)$", r"\1 - \2"),
-        (r"^\.param dtcm=20m$", ".param dtcm=2m"),
+        (r"^\.param dtcm=10m$", ".param dtcm=2m"),
         trim_report(),
     ),
     # The last transient, which holds the decision time and energy, at a 5 ps step.
@@ -110,6 +122,10 @@ def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cal")
     with ThreadPoolExecutor(max_workers=CORES) as pool:
         started = {name: pool.submit(simulate, folder / name, *edits) for name, edits in RUNS.items()}
+        # A mismatch sample, which leaves out the ends of the common-mode range.
+        started["sampled"] = pool.submit(simulate, folder / "sampled",
+                                         (r"^\.csparam sampled=\{MC_MM_SWITCH\}$", ".csparam sampled=1"),
+                                         sampled=True)
         yield started
 
 
@@ -123,6 +139,14 @@ def test_every_figure_is_printed(runs, name):
     values = figures(log(runs, name))
     assert 1 <= values["settle_cycles"] <= 65
     assert values["tdec_ns"] > 0
+
+
+def test_sample_leaves_out_the_common_mode_ends(runs):
+    text = log(runs, "sampled")
+    values = figures(text, FIGURES + ("residual_common_up_mv", "residual_common_down_mv"))
+    assert values["residual_mv"] >= values["residual_common_up_mv"]
+    assert "residual_common_low_mv" not in text
+    assert "residual_common_high_mv" not in text
 
 
 # TRIP POINT

@@ -73,10 +73,19 @@ def test_floorplan_check_sees_a_swapped_gate(monkeypatch):
     assert drawn_devices("sky130") != schematic_devices("sky130")
 
 
+def core_nets():
+    """Nets of the mirrored core strips; the logic beside the core is not mirrored."""
+    nets = set()
+    for _, _, _, _, _, columns, gates, *_ in comparator_layout.HALF + comparator_layout.CENTRE:
+        nets |= set(columns) | set(gates)
+    return nets | {comparator_layout.twin(net) for net in nets}
+
+
 def mirror_pairs(terminals, axis, low, high):
     positions = defaultdict(Counter)
+    nets = core_nets()
     for net, x, y in terminals:
-        if low <= x <= high:
+        if low <= x <= high and net in nets:
             positions[net][(x, y)] += 1
     for left, right in comparator_layout.TWINS:
         mirrored = Counter({(2 * axis - x, y): count for (x, y), count in positions[left].items()})

@@ -10,7 +10,8 @@ DEVICES = {
     "xmclk_n2": ("n", "clock_n2"), "xmclk_p2": ("p", "clock_p2"),
     "xmtail": ("n", "tail"),
     "xmin_p": ("n", "input"), "xmin_n": ("n", "input"),
-    "xmtrim_p": ("n", "trim"), "xmtrim_n": ("n", "trim"),
+    "xmtrim_pa": ("n", "trim"), "xmtrim_pb": ("n", "trim"),
+    "xmtrim_na": ("n", "trim"), "xmtrim_nb": ("n", "trim"),
     "xmlat_np": ("n", "latch_n"), "xmlat_nn": ("n", "latch_n"),
     "xmlat_pp": ("p", "latch_p"), "xmlat_pn": ("p", "latch_p"),
     "xmrst_lp": ("p", "reset"), "xmrst_ln": ("p", "reset"),
@@ -91,14 +92,14 @@ def test_every_switch_on_a_trim_or_pump_node_has_the_low_threshold():
     _, devices = emitted("sky130")
     for name in ("xmstore_np", "xmstore_ppc", "xmtreset_nn", "xmcharge_pnc", "xmstore_dpn"):
         assert devices[name][0].endswith("_lvt"), name
-    for name in ("xmin_p", "xmtrim_p", "xmlat_np", "xmkick_p_na"):
+    for name in ("xmin_p", "xmtrim_pa", "xmlat_np", "xmkick_p_na"):
         assert not devices[name][0].endswith("_lvt"), name
 
 
-def test_storage_capacitor_top_plate_is_the_trim_node():
+def test_storage_capacitor_holds_the_trim_node_against_vtrim():
     text, _ = emitted("sky130")
-    assert re.search(r"^xcstore_p\s+TP\s+VSS\s", text, re.MULTILINE)
-    assert re.search(r"^xcstore_n\s+TN\s+VSS\s", text, re.MULTILINE)
+    assert re.search(r"^xcstore_p\s+TP\s+VTRIM\s", text, re.MULTILINE)
+    assert re.search(r"^xcstore_n\s+TN\s+VTRIM\s", text, re.MULTILINE)
 
 
 @pytest.mark.parametrize("kit", comparator.KITS)

@@ -16,7 +16,7 @@ SIZES = {
         "clock_n2": (0.42, 0.15), "clock_p2": (0.63, 0.15),
         "tail": (1.0, 0.15),
         "input": (2.5, 0.3),
-        "trim": (0.42, 0.5),
+        "trim": (0.42, 0.3),
         "latch_n": (0.6, 0.15), "latch_p": (0.42, 0.15),
         "reset": (0.42, 0.15),
         "buffer_n": (0.42, 0.15), "buffer_p": (0.42, 0.15),
@@ -37,7 +37,7 @@ SIZES = {
         "clock_n2": (0.42, 0.13), "clock_p2": (0.84, 0.13),
         "tail": (1.2, 0.13),
         "input": (3.0, 0.26),
-        "trim": (0.42, 0.36),
+        "trim": (0.42, 0.18),
         "latch_n": (0.7, 0.13), "latch_p": (0.42, 0.13),
         "reset": (0.42, 0.13),
         "buffer_n": (0.42, 0.13), "buffer_p": (0.42, 0.13),
@@ -120,7 +120,7 @@ def _mim(kit, size):
 
 
 INTERNAL = (
-    "clock_bar", "clock", "tail", "int_p", "int_n", "lat_p", "lat_n", "inv_p", "inv_n",
+    "clock_bar", "clock", "tail", "int_p", "int_n", "trim_mid_p", "trim_mid_n", "lat_p", "lat_n", "inv_p", "inv_n",
     "nor_p_mid", "nor_n_mid",
     "TP", "TN", "pump_p", "pump_n", "pump_pc", "pump_nc",
     "cal_b", "rst_b", "pulse", "pulse_b", "pulse_late",
@@ -168,8 +168,12 @@ def build(kit):
     nmos("mtail", "tail", "tail", "clock", "VSS")
     nmos("min_p", "input", "int_p", "INP", "tail")
     nmos("min_n", "input", "int_n", "INN", "tail")
-    nmos("mtrim_p", "trim", "int_p", "TP", "tail")
-    nmos("mtrim_n", "trim", "int_n", "TN", "tail")
+    # Each trim device is two gates in series, because one gate column of the layout holds
+    # less gate length than the trim gain needs.
+    nmos("mtrim_pa", "trim", "int_p", "TP", "trim_mid_p")
+    nmos("mtrim_pb", "trim", "trim_mid_p", "TP", "tail")
+    nmos("mtrim_na", "trim", "int_n", "TN", "trim_mid_n")
+    nmos("mtrim_nb", "trim", "trim_mid_n", "TN", "tail")
 
     # LATCH
     nmos("mlat_np", "latch_n", "lat_p", "lat_n", "int_p")
@@ -205,8 +209,11 @@ def build(kit):
     pmos("mnor_qb", "nor_p", "nor_n_mid", "OUTN", "VDD")
 
     # TRIM NODES
-    cap("cstore_p", "storage", "TP", "VSS")
-    cap("cstore_n", "storage", "TN", "VSS")
+    # The storage capacitors return to VTRIM, not VSS. VTRIM follows the input's common mode,
+    # so the stored trim moves with it and the trim pair keeps the input pair's bias when the
+    # common mode moves after calibration.
+    cap("cstore_p", "storage", "TP", "VTRIM")
+    cap("cstore_n", "storage", "TN", "VTRIM")
     for side in ("p", "n"):
         node = "T" + side.upper()
         nmos(f"mtreset_n{side}", "trim_reset_n", node, "RST", "VTRIM")

@@ -22,7 +22,7 @@ BANDS = [("tail", "n"), ("input", "n"), ("latch", "n"), ("pmos", "p")]
 # that carries VSS or VDD always goes to its rail. Gates go to the channel on their pad side.
 # Columns are on even and gates on odd column pitches.
 HALF = [
-    ("trim", "input", -10, "trim", 1, ["int_p", "tail"], ["TP"], "ud", {}),
+    ("trim", "input", -12, "trim", 1, ["int_p", "trim_mid_p", "tail"], ["TP", "TP"], "uud", {}),
     ("latch_n", "latch", -4, "latch_n", 1, ["int_p", "lat_p"], ["lat_n"], "du", {}),
     ("reset", "pmos", -10, "reset", 1, ["int_p", "VDD", "lat_p"], ["clock", "clock"], "1dd", {}),
 ]
@@ -62,7 +62,7 @@ LOGIC = [
 # The clock output also reaches the tail gates in the lowest channel.
 WIDE = {"w": {0, 2}}
 
-TWINS = [("int_p", "int_n"), ("lat_p", "lat_n"), ("inv_p", "inv_n"),
+TWINS = [("int_p", "int_n"), ("lat_p", "lat_n"), ("inv_p", "inv_n"), ("trim_mid_p", "trim_mid_n"),
          ("OUTP", "OUTN"), ("TP", "TN"), ("INP", "INN"), ("nor_p_mid", "nor_n_mid"),
          ("pump_p", "pump_n"), ("pump_pc", "pump_nc"), ("up_p", "up_n"), ("down_p", "down_n"),
          ("kick_p", "kick_n"), ("kick_p_b", "kick_n_b")]
@@ -155,6 +155,7 @@ CAP_ROW_LIFT = 2300           # pump row's top to the capacitors
 CAP_ROW_GAP = 2000
 RISER_PITCH = 700
 TOP_LANDING = 750             # least distance from a top plate's via3 to its bottom plate's riser
+SHIELD_VIA_PITCH = 2000
 
 
 class Row:
@@ -510,7 +511,7 @@ def draw_row(tech, sizes, layout, name, bands, plan, anchors, apart=(), order=()
 
 def capacitors():
     """Every drawn capacitor as (size, top plate, bottom plate)."""
-    drawn = [("storage", "TP", "VSS"), ("storage", "TN", "VSS")]
+    drawn = [("storage", "TP", "VTRIM"), ("storage", "TN", "VTRIM")]
     for size, top_net, bottom_net in PUMP_CAPS:
         drawn += [(size, top_net, bottom_net), (size, twin(top_net), twin(bottom_net))]
     return drawn
@@ -560,7 +561,7 @@ def draw(kit):
     link_xs = [x for _, _, x in links] + [-x for _, _, x in links]
     capacitors = place_capacitors(kit, link_xs + [-TRIM_RISER, TRIM_RISER])
     core_anchors = {}
-    pump_anchors = {0: {"TP": [-TRIM_RISER], "TN": [TRIM_RISER]}}
+    pump_anchors = {0: {"TP": [-TRIM_RISER], "TN": [TRIM_RISER], "VTRIM": [0]}}
     for net, channel, x in links:
         core_anchors.setdefault(channel, {})[net] = [x]
         pump_anchors[0].setdefault(net, []).append(x)
@@ -589,6 +590,18 @@ def draw(kit):
              min(core_vdd.right, pump_vdd.right), lifted(pump_vdd.bottom))
     tech.box(top, "nwell", max(core_vdd.left, pump_vdd.left) - tech.NWELL_ENCLOSURE, core_vdd.bottom,
              min(core_vdd.right, pump_vdd.right) + tech.NWELL_ENCLOSURE, lifted(pump_vdd.bottom))
+
+    # SHIELD
+    # No met2 lies between the core's top channel and the pump row's tracks, and the pump's
+    # pulse track coupled 0.05 fF onto lat_n alone across that gap, which moved the trip point
+    # by about 1 mV whenever CAL was high. A met2 plate on VDD over the joined rails takes it.
+    shield_left = max(core_vdd.left, pump_vdd.left)
+    shield_right = min(core_vdd.right, pump_vdd.right)
+    tech.box(top, "met2", shield_left, core_vdd.bottom, shield_right, lifted(pump_vdd.bottom))
+    for y in (core_vdd.center().y, lifted(pump_vdd.center().y)):
+        for x in tech.contact_centres(shield_left + tech.VIA1_END_ENCLOSURE, shield_right - tech.VIA1_END_ENCLOSURE,
+                                      tech.VIA1, SHIELD_VIA_PITCH - tech.VIA1):
+            tech.via1(top, x, y)
 
     # LINKS
     for net, channel, x in links:
@@ -658,22 +671,21 @@ def draw(kit):
     plate_reach = STORAGE_INNER + width + mim.CAPM_MET3_ENCLOSURE
     tech.box(top, "met3", -plate_reach, storage_row - mim.CAPM_MET3_ENCLOSURE, plate_reach,
              storage_row + 2 * riser_half)
+    from_track("VTRIM", 0, storage_row)
 
     # VSS
-    # The pump row's VSS rail rises to met3 at both ends, comes down to the core's rail and
-    # goes up to the storage capacitors' bottom plates.
+    # The pump row's VSS rail rises to met3 at both ends and comes down to the core's rail,
+    # outside the capacitors' risers.
     core_vss, pump_vss = core.rails["VSS"], pump.rails["VSS"]
     row_reach = max(-left for *_, left, _, _ in capacitors) + mim.CAPM_MET3_SPACE + riser_half + 100
     outer = max(-min(core_vss.left, pump_vss.left) + tech.RAIL_REACH, max(core_vss.right, pump_vss.right) + tech.RAIL_REACH,
-                row_reach, plate_reach + riser_half)
+                row_reach)
     for x in (-outer, outer):
         for rail, y in ((core_vss, core_vss_y), (pump_vss, pump_vss_y)):
             near = rail.left if x < rail.left else rail.right
             tech.box(top, "met1", min(x, near), y - tech.RAIL_WIDTH // 2, max(x, near), y + tech.RAIL_WIDTH // 2)
             tech.rail_stack(top, x, y)
-        riser("VSS", x, core_vss_y, storage_row + 2 * riser_half)
-        tech.box(top, "met3", min(x, -plate_reach) - riser_half, storage_row - mim.CAPM_MET3_ENCLOSURE,
-                 max(x, plate_reach) + riser_half, storage_row + 2 * riser_half)
+        riser("VSS", x, core_vss_y, pump_vss_y)
 
     # PINS
     pinned = set()
