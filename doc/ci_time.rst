@@ -39,10 +39,19 @@ Each landing records the wall time of ``.ci/run`` per configuration, faults incl
        time), 43 runs of bench hold and three faults,
        ``signoff run`` on the working tree before the commit: spec 19.7, faults 6.9
      - pytest about 9 (seven cal-bench and four hold-bench simulations, three at a time)
+   * - calibrated SKY130 comparator, shielded core, storage capacitors on VTRIM (commit 1a149f2)
+     - 2 cores (the same machine under ``taskset -c 0,1``)
+     - comparator_sky130: spec 65.6 (43 cal runs at about 3 min each, two at a time, and 43 hold
+       runs), faults 11.4
+     - 86.3 for the whole of ``.ci/run`` on a fresh clone with an empty HOME, pytest 9.0 and
+       setup included: over the 60 minutes of the plan
 
 Each cal run simulates about 940 clock cycles with tight tolerances (``trtol=1``,
 ``reltol=3e-4``), which the trip point needs at a 100 ps print step. The 40 mismatch samples of
 bench cal are most of the time. Since this landing a sample skips the two calibrations at the
 ends of the common-mode range (about 200 cycles), and a calibrated stage's bisection probes the
-held input +-4 mV before halving, which takes 13 decisions instead of 18.
+held input +-4 mV before halving, which takes 13 decisions instead of 18. A tt cal run alone took
+207 s. At ``reltol=1e-3`` it took 140 s with the figures within 0.04 mV and 0.04 ns (hand runs),
+but that setting is not used yet, because the deck's check against a 2 ps step was not repeated
+for it. The two-core budget needs about a third less simulation than this landing runs.
 

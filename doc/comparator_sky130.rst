@@ -190,8 +190,8 @@ Figures
 
 From ``signoff run signoff/comparator_sky130.toml`` on the working tree of this landing, before
 its commit, 2026-12-23, on the extracted netlist (SIGNOFF FAIL: the Monte Carlo fine step and
-step ratio are open in ``signoff/pending``, with the rows not built yet). The hold figures are
-at 85 C.
+step ratio are open in ``signoff/pending``, with the rows not built yet). ``.ci/run`` on a
+fresh clone of commit 1a149f2 reproduced every figure exactly. The hold figures are at 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -256,9 +256,23 @@ the fine step reads 0.503 mV in one sample and the step ratio 47.9 and 41.4 in t
 samples the two fine steps differ although the trim nodes move equally. In sample 19, TP - TN
 moved by 3.75 mV each way, and the trip point moved by 0.231 mV up and 0.160 mV down. The same
 state read 3.88 mV with the deck's search and 3.70 mV with a plain 16-step bisection (hand runs
-of sample 19), so the trip point of such a sample depends on the decisions before it by up to
-about 0.2 mV. We have not yet found the node that keeps this memory. The nominal corners show
-no such difference (0.34 and 0.35 mV at tt).
+of sample 19), so the trip point of such a sample depends on the cycles before it. A probe
+deck run by hand (not committed) bisected the mid-trim state three ways: each test after a
+near-trip input, and each test after a cycle at +200 mV or at -200 mV. In sample 19 the first
+read 3.74 mV and the other two 4.22 mV, with the tail starting the evaluation at 0.43 V and
+0.48 V and the middle nodes of the trim stacks moving by 17 to 30 mV with it. The sign of the
+earlier input does not matter, only its size. Over four seeds the difference was 0.11 to 0.37 mV
+with the stacked trim devices, and at most 0.02 mV over three seeds on the extracted netlist of
+the previous landing, whose trim devices are single 0.42/0.5 gates (its fourth sample lay outside
+the probe's +-20 mV). The stacks' floating middle nodes bring the memory. The nominal corners
+show no difference between the two steps (0.34 and 0.35 mV at tt), because there the memory
+moves both sides alike.
+
+A PMOS from each middle node to VDD, on during reset, was tried by hand on the extracted
+netlist. It removed the memory (0.016 mV in sample 19), but the energy at ff_hot rose to
+301.8 fJ, over the 300 fJ row, and the fine steps of sample 19 stayed unequal (0.211 and
+0.082 mV) while those of sample 27 became equal. The memory is therefore one cause of the
+unequal steps, not the only one, and the devices were not kept.
 
 The fault ``storage_cap_quarter`` is caught by the fine step (1.05 to 1.37 mV), and
 ``input_w_half`` by the residual (17.8 to 31.7 mV), because its native offset lies beyond the
