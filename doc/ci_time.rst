@@ -46,7 +46,17 @@ Each landing records the wall time of ``.ci/run`` per configuration, faults incl
      - 86.3 for the whole of ``.ci/run`` on a fresh clone with an empty HOME, pytest 9.0 and
        setup included: over the 60 minutes of the plan
 
-Each cal run simulates about 940 clock cycles with tight tolerances (``trtol=1``,
+   * - SKY130 comparator without the tail's memory (this landing)
+     - 8 cores
+     - comparator_sky130: drc, lvs, pex, 43 runs of bench cal with the two memory stages (about
+       52 cycles more each), 43 runs of bench hold and three faults, ``signoff run`` on the
+       working tree before the commit, with pytest's cal-bench runs beside it for its first
+       8 minutes: spec 20.5
+     - pytest about 8 for the cal bench alone (eight simulations, three at a time); the whole of
+       ``.ci/run`` on the landing commit, on 8 cores and under ``taskset -c 0,1``, is in the
+       landing note
+
+Each cal run simulates about 990 clock cycles with tight tolerances (``trtol=1``,
 ``reltol=3e-4``), which the trip point needs at a 100 ps print step. The 40 mismatch samples of
 bench cal are most of the time. Since this landing a sample skips the two calibrations at the
 ends of the common-mode range (about 200 cycles), and a calibrated stage's bisection probes the

@@ -3,7 +3,7 @@ SKY130 calibrated comparator
 
 The core is a StrongARM latch with a clocked NMOS tail, an NMOS input pair, a trim pair on the
 internal trim nodes TP and TN, cross-coupled inverters and four PMOS reset devices, behind its
-own two-stage clock buffer. Each latch node drives one inverter, and the two inverters set an SR
+own two-stage clock buffer. A switch holds the tail at VTRIM while CLK is low. Each latch node drives one inverter, and the two inverters set an SR
 latch of NOR gates, which holds OUTP and OUTN for the whole cycle. Each trim node has a 3.0 pF
 MiM storage capacitor returning to VTRIM, a reset transmission gate to VTRIM, and a fine and a
 coarse pump that move it one step in every reset phase while CAL is high.
@@ -32,7 +32,7 @@ Pins
      - TP and TN to VTRIM
    * - VTRIM
      - mid-trim reference, tied to the input's common-mode reference and decoupled by at least
-       100 pF at the pin
+       100 pF at the pin; it also precharges the tail in every reset phase
 
 Calibration
 -----------
@@ -74,9 +74,17 @@ intermediate design (trim stacks of 0.42/0.4, hand runs of sample 5); with 30 pF
 settled within 0.2 mV. The design asks for 100 pF, and bench ``cal`` has it.
 
 Each trim device is two 0.42/0.3 gates in series, which lowers the trim gain by about a
-quarter from the single 0.42/0.5 device of the previous landing (span 52 mV instead of 70 mV at
-tt) and the fine step with it (0.35 mV instead of 0.44 mV). One gate column of the layout holds
-at most about 0.5 um of gate length, so the longer device is drawn as a stack.
+quarter from the single 0.42/0.5 device of an earlier landing. A single gate of the same gain
+is drawn by stretching the strip (its contact columns stand two pitches from a gate longer than
+about 0.5 um, DRC and LVS clean with 0.6, 0.7 and 0.8 um gates), but single gates did worse near the ends of the range, where a fine step
+outward shrinks while a coarse step inward grows. With a single 0.42/0.6 gate (span 58.6 mV at
+tt) the programmed offset 2 mV inside the top end settled 1.65 mV short at ss_cold. With
+0.42/0.8 every corner was met, but in the Monte Carlo of ``signoff run`` a sample with 16 mV of
+native offset settled 8.6 mV short 2 mV inside the bottom end and one with 22 mV settled
+1.59 mV short at power-up. With 0.42/0.7 (span 52.1 mV at tt, as the stacks give) a sample
+with 19 mV settled 9.3 mV short inside the bottom end and one with 28 mV 1.71 mV short at
+power-up, because the fast phase stops farther from an end than 48 fine steps can cover. The
+stacks stayed.
 
 We chose geometric steps, with the clamp set by a capacitor ratio, because the steps, the step
 ratio and the clamp then follow capacitor ratios and the supply, not device currents. The cost is
@@ -88,6 +96,45 @@ and -40 C a transmission gate near VTRIM barely conducts, and the first ss_cold 
 schematic gave a 21 mV span and steps of 0.03 mV. Every storage and reset switch has two
 half-size dummies on the trim node's side. In hold the switches sit with their gates 0.65 V or
 more beyond off, so junction leakage sets the droop.
+
+Memory
+------
+
+While CLK is low the tail node floats, and the input pair charges it from the reset integration
+nodes to about the larger input less a threshold. The input of the next decision arrives 1 ns
+before its clock edge, too late to move the tail down again, so the evaluation starts from a
+tail level set by the input of the cycle before. Through the trim pair, whose two gates stand
+apart by the stored trim, that level moves the trip point in proportion to the trim, and so to
+the sample's native offset. With a single 0.42/0.6 trim gate and no tail switch, 40 samples at
+tt on the extracted netlist read a memory of up to 0.32 mV (sample 5, native offset 12.9 mV),
+and the nominal netlist 0.023 mV (``signoff sim`` of bench ``cal`` on that working tree). In the
+stacked trim devices the middle node reaches the tail through the lower gate and carried the
+same history (0.11 to 0.37 mV over four seeds in the previous landing). That landing's hand
+probe read at most 0.02 mV over three seeds with single 0.42/0.5 gates and blamed the stacks
+alone, but the 40 samples here show that a single gate has the memory too, so the cause is the
+tail.
+
+An NMOS switch from the tail to VTRIM, gated by the inverse clock, now holds the tail at VTRIM
+in every reset phase. In sample 5 an ideal switch to a fixed 0.45 V took the memory from 0.32
+to 0.055 mV, and the drawn switch to 0.055 mV (hand runs of the memory stages only, through
+``signoff sim``'s init). The switch turns on one inverter delay before the tail device turns
+off, and the current that flows then from VTRIM precharges the tail early. A switch gated one
+inverter later drew half the charge from VTRIM but more from VDD, and read 317.1 fJ at ff_hot
+against 299.2 fJ (the extracted netlist edited by hand). Two switches with the inverse clock
+routed along the lowest channel read 314.0 fJ at ff_hot, so the one switch sits under the clock
+buffer, and the clock track keeps a level away from the tail, inverse-clock and VTRIM tracks
+(302.2 to 299.2 fJ). The second-stage clock PMOS went from 0.63 to 0.42 um, which took ff_hot
+from 299.4 to 293.6 fJ and the decision time at ss_cold from 2.66 to 2.77 ns (``signoff sim``
+at the corners with single 0.42/0.8 trim gates).
+
+The unequal fine steps that the previous landing saw in sample 19 with the middle nodes reset
+are the size of the deck's reading noise. In sample 37 of a trial design, which read 0.302 and 0.406 mV at the deck's
+``reltol=3e-4``, the trim nodes moved by 3.761 and 3.722 mV, and at ``reltol=1e-4`` the same
+deck read 0.350 and 0.358 mV and a memory of 0.008 instead of 0.039 mV (hand runs of the first
+six stages). Only the trip point read at mid-trim moved, by 0.048 mV, so the deck reads a
+calibrated trip point to about +-0.05 mV. The full deck took 215 s at ``reltol=3e-4`` and 306 s
+at ``reltol=1e-4`` for that sample, and the two-core CI budget cannot pay 40 % more, so the
+deck keeps ``reltol=3e-4`` and its figures carry that noise (issue 15 weighs the cost).
 
 Pump logic
 ----------
@@ -110,9 +157,11 @@ Sizes
    * - clock buffer, first stage (N, P)
      - 0.42/0.15, 0.42/0.15
    * - clock buffer, second stage (N, P)
-     - 0.42/0.15, 0.63/0.15
+     - 0.42/0.15, 0.42/0.15
    * - tail
      - 1.0/0.15
+   * - tail switch to VTRIM
+     - 0.42/0.15
    * - input pair, each
      - 2.5/0.3
    * - trim pair, each side two in series
@@ -146,8 +195,7 @@ Sizes
    * - coarse hold, each node
      - 12.8
 
-The trim gain is about 0.09 mV of trip point per mV of TP - TN. The energy at ff_hot set the core
-sizes: adding the pump's clock gate and the kick NANDs cost about 7 fJ on the schematic, which
+The energy at ff_hot set the core sizes: adding the pump's clock gate and the kick NANDs cost about 7 fJ on the schematic, which
 the NOR latch (one inverter per side instead of two) and the smaller tail, input pair, NMOS latch
 and clock buffer paid back. The input pair at 2.5/0.3 raises the native offset spread by about
 10 % over the 3.0/0.3 of the first landing.
@@ -164,7 +212,9 @@ join the core's tracks to the pump row's, and risers on met3 join the pump row t
 plates, a via3 and met4 reaching each top plate. The MiM capacitors come from
 ``rotrim/prim/mim.py``.
 
-Four findings on the extracted netlist set the layout:
+The tail's switch to VTRIM sits in the tail band under the clock buffer, where the inverse
+clock comes straight down to its gate, and VTRIM reaches the core's lowest channel on a met3
+link outside the core. Five findings on the extracted netlist set the layout:
 
 - A clock track two levels from lat_p and four from lat_n gave 9 mV of systematic offset (lat_p
   coupled 0.64 fF to the clock, lat_n 0.21 fF). The clock track is now held between the two latch
@@ -181,6 +231,9 @@ Four findings on the extracted netlist set the layout:
   extracted netlist took the residual at tt from 2.00 to 0.92 mV. A metal 2 plate on VDD over
   the joined VDD rails now shields the core from the pump row's tracks. The largest coupling of
   a pump control net to a latch or integration node is now 0.002 fF.
+- The clock track beside the tail track coupled 1.03 fF to it, and the two move against each
+  other at both edges while the tail is charged from VTRIM. The clock now keeps a level away
+  from the tail, inverse-clock and VTRIM tracks (0.79 fF to the tail).
 - Long pump-node tracks coupled to the kick lines and made the fine step 0.65 mV. The fine
   switches now sit at the outer end of the row, under the fine capacitors, which shortened those
   tracks, and the storage capacitors grew from 37 to 39 um.
@@ -189,9 +242,9 @@ Figures
 -------
 
 From ``signoff run signoff/comparator_sky130.toml`` on the working tree of this landing, before
-its commit, 2026-12-23, on the extracted netlist (SIGNOFF FAIL: the Monte Carlo fine step and
-step ratio are open in ``signoff/pending``, with the rows not built yet). ``.ci/run`` on a
-fresh clone of commit 1a149f2 reproduced every figure exactly. The hold figures are at 85 C.
+its commit, 2026-12-23, on the extracted netlist (SIGNOFF OPEN: the Monte Carlo fine step and
+memory are open in ``signoff/pending``, with the rows not built yet). The hold figures are at
+85 C.
 
 .. list-table::
    :header-rows: 1
@@ -202,82 +255,80 @@ fresh clone of commit 1a149f2 reproduced every figure exactly. The hold figures 
      - ff_hot
      - tt, 40 samples
    * - cal.residual_mv
-     - 0.85
      - 0.87
-     - 0.66
-     - 0.29 to 1.09
+     - 0.88
+     - 0.85
+     - 0.41 to 1.38
    * - cal.settle_cycles
      - 6
      - 9
      - 5
-     - 6 to 10
+     - 6 to 11
    * - cal.span_mv
-     - 52.1
-     - 44.1
-     - 55.3
-     - 46.0 to 59.0
+     - 50.6
+     - 43.4
+     - 53.9
+     - 44.3 to 57.2
    * - cal.step_mv
-     - 0.35
+     - 0.33
      - 0.29
-     - 0.38
-     - 0.23 to 0.50
+     - 0.35
+     - 0.30 to 0.50
    * - cal.step_ratio
-     - 23.4
-     - 15.2
-     - 23.6
-     - 19.8 to 47.9
+     - 23.2
+     - 17.1
+     - 23.2
+     - 22.0 to 33.2
    * - cal.tdec_ns
-     - 1.43
-     - 2.60
-     - 1.00
-     - 1.38 to 1.49
+     - 1.56
+     - 2.77
+     - 1.08
+     - 1.49 to 1.61
    * - cal.energy_fj
-     - 234.7
-     - 185.5
-     - 293.3
-     - 233.6 to 236.7
+     - 238.1
+     - 188.9
+     - 293.2
+     - 236.4 to 240.4
+   * - cal.memory_mv
+     - 0.008
+     - 0.039
+     - 0.023
+     - 0.008 to 0.289
    * - hold.droop_mv
      - 0.255
-     - 0.253
+     - 0.255
      - 0.278
-     - 0.252 to 0.264
+     - 0.251 to 0.260
    * - native offset (mV, information)
+     - -0.71
+     - -0.48
      - -0.60
-     - -0.31
-     - -0.84
-     -
+     - -23.1 to 23.6
 
 The common-mode drift in hold is -0.24 mV per 100 us at tt (2.4 V/s), so with dTCM = 10 mV
-T_full is about 4 ms at 85 C. The block measures 6934 um2, most of it the two 39 um storage
+T_full is about 4 ms at 85 C. The block measures 6985 um2, most of it the two 39 um storage
 capacitors.
 
-Every residual case is met at the corners and in the samples. Two Monte Carlo rows are not:
-the fine step reads 0.503 mV in one sample and the step ratio 47.9 and 41.4 in two. In those
-samples the two fine steps differ although the trim nodes move equally. In sample 19, TP - TN
-moved by 3.75 mV each way, and the trip point moved by 0.231 mV up and 0.160 mV down. The same
-state read 3.88 mV with the deck's search and 3.70 mV with a plain 16-step bisection (hand runs
-of sample 19), so the trip point of such a sample depends on the cycles before it. A probe
-deck run by hand (not committed) bisected the mid-trim state three ways: each test after a
-near-trip input, and each test after a cycle at +200 mV or at -200 mV. In sample 19 the first
-read 3.74 mV and the other two 4.22 mV, with the tail starting the evaluation at 0.43 V and
-0.48 V and the middle nodes of the trim stacks moving by 17 to 30 mV with it. The sign of the
-earlier input does not matter, only its size. Over four seeds the difference was 0.11 to 0.37 mV
-with the stacked trim devices, and at most 0.02 mV over three seeds on the extracted netlist of
-the previous landing, whose trim devices are single 0.42/0.5 gates (its fourth sample lay outside
-the probe's +-20 mV). The stacks' floating middle nodes bring the memory. The nominal corners
-show no difference between the two steps (0.34 and 0.35 mV at tt), because there the memory
-moves both sides alike.
+The step ratio is met in every sample. Two Monte Carlo rows are not. The fine step reads 0.504 mV
+in sample 17 (0.278 mV up), which is the deck's reading noise on one step (see Memory). The
+memory exceeds 0.1 mV in 7 of 40 samples and reaches 0.289 mV in sample 20. The tail switch
+removed the tail's share, and what remains is the stacks' middle nodes and the reading noise.
+Resetting the middle nodes to VTRIM with the tail is the next step; a PMOS to VDD on each, which
+the previous landing tried, cost 8.5 fJ at ff_hot.
 
-A PMOS from each middle node to VDD, on during reset, was tried by hand on the extracted
-netlist. It removed the memory (0.016 mV in sample 19), but the energy at ff_hot rose to
-301.8 fJ, over the 300 fJ row, and the fine steps of sample 19 stayed unequal (0.211 and
-0.082 mV) while those of sample 27 became equal. The memory is therefore one cause of the
-unequal steps, not the only one, and the devices were not kept.
-
-The fault ``storage_cap_quarter`` is caught by the fine step (1.05 to 1.37 mV), and
-``input_w_half`` by the residual (17.8 to 31.7 mV), because its native offset lies beyond the
+The fault ``storage_cap_quarter`` is caught by the fine step (1.02 to 1.29 mV), and
+``input_w_half`` by the residual (15.9 to 30.0 mV), because its native offset lies beyond the
 clamped range. ``storage_switch_min_l`` moves the droop at ff_hot from 0.278 to 0.282 mV, because
 the storage switches are held deep off, and stays listed.
+
+The review's random fault draw left four single-device edits uncaught. Run again with benches
+cal and hold on this landing's schematic at tt, each meets every row. An N-side coarse storage
+or precharge NMOS at half width leaves the steps as they are and the residual within 0.11 mV of
+the unedited 0.51 mV, because the PMOS of the same gate carries the charge. An NMOS latch device at 0.42 um moves the native offset from
+-0.01 to -0.71 mV, which calibration removes. A store NAND without its pulse_late PMOS leaves
+store_b floating high for two inverter delays of every pump cycle. No bench row should be relied
+on for that, so ``tests/test_comparator_logic.py`` drives every static gate output of the
+committed netlist through every input state, and it names store_b when that device is removed.
 
 Bench
 -----
@@ -295,7 +346,11 @@ the regeneration was under-resolved and the schematic showed a false 3.3 mV trip
 Each bisection first tests the two edges of the +-200 mV bracket. A stage whose held input lies
 inside the bracket then tests that input -4 mV and +4 mV, because a calibrated trip point lies a
 few steps from it, and the search ends when the bracket is narrower than 24 uV. A calibrated
-stage takes 13 decisions instead of the 18 of a plain 16-step bisection. A mismatch sample skips
+stage takes 13 decisions instead of the 18 of a plain 16-step bisection. Right after power-up,
+two memory stages bisect the calibrated trip point again at the same trim, each test preceded by
+one cycle at +200 mV or at -200 mV, windowed around the trip point of power-up. The larger
+change is ``cal.memory_mv``. Both readings come from an 8 mV window bisected to 15.6 uV, so a
+comparator without memory reads at least 7.8 uV. A mismatch sample skips
 the two calibrations at the ends of the common-mode range, which the corners cover, as the
 specification's method states. The deck learns that it runs a sample from ``MC_MM_SWITCH``,
 which ``signoff`` sets.

@@ -38,8 +38,8 @@ issue that builds it is named.
      - The drive to the ends never reaches them
      - blocks a fault and settle
      - Pump keeps TP + TN and stops at a symmetric clamp around VTRIM
-     - rows trim_range and settle, and fault ``input_w_half`` on residual_offset (caught: 17.8 to
-       31.7 mV against 1.5 mV)
+     - rows trim_range and settle, and fault ``input_w_half`` on residual_offset (caught: 15.9 to
+       30.0 mV against 1.5 mV)
    * - R5
      - A figure without a value voids the run
      - breaks CI
@@ -126,3 +126,54 @@ The run that shows each is named here. C2 waits for the trim store.
      - The hold is run once with CLK parked low and once parked high, and the larger change is
        the droop
      - bench ``hold`` holds once with CLK parked low and once high; SG13G2 waits for issue 4
+
+Third review
+------------
+
+A third reading, after the calibrated SKY130 comparator landed, gave five faults, four of them
+serious. The issue that carries each is named where the fix is not in yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Case
+     - Fix in the plan
+     - Run that must show it
+   * - D1
+     - The trim holds only with 100 pF from an ideal source on VTRIM, which no reusing chip
+       provides
+     - The rows hold with VTRIM driven through the pin table's output resistance (1 kOhm) and
+       no capacitance beyond the block's own
+     - bench ``cal`` with that source on both kits; not built yet (issue 13)
+   * - D2
+     - A plate over a switching track adds switched capacitance, and ff_hot has little energy
+       margin
+     - Plates only over circuits that are quiet while CAL is low
+     - rows energy and energy_mc on the extracted layout; the plate rule itself waits for
+       issue 13
+   * - D3
+     - At 1.62 V and the top of the common-mode range the PMOS switches are held only 0.26 V
+       beyond off, and the droop reaches 36.8 mV
+     - A droop row of the project's own at ff, 85 C, low supply and the top of the range; the
+       common-mode range stated from what passes
+     - not built yet (issue 13)
+   * - D4
+     - The comparator's CI budget was below its own cycle count
+     - 70 core-minutes per comparator, 200 in all; the cost per cycle is profiled
+     - ``doc/ci_time.rst`` under ``taskset -c 0,1`` at every landing (issue 15 for the cost)
+   * - D5
+     - The trim-range arithmetic used a gm ratio twice too large
+     - A gm ratio of 0.05 to 0.1 for 30 to 60 mV
+     - rows trim_range and fine_step
+
+Memory
+------
+
+The calibrated comparator's trip point followed the size of its last input, by up to 0.32 mV
+over 40 samples, because the tail floats in reset and the input pair charges it to a level set
+by the input it sees then. A switch now holds the tail at VTRIM in reset, and the project's own
+rows memory and memory_mc (``signoff/comparator_sky130.toml``) hold the change of the calibrated
+trip point after a cycle at +-200 mV to 0.1 mV at every corner and in every sample.
+``tests/test_cal_bench.py`` plants a memory of 0.12 mV after positive inputs and one of 0.3 mV
+after negative inputs on the schematic and requires each to be read within 0.02 mV.

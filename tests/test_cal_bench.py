@@ -9,7 +9,7 @@ from printed import read_figures
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "comparator" / "cal.sp"
 CONFIG = ROOT / "tests" / "cases" / "cal_bench.toml"
-FIGURES = ("residual_mv", "settle_cycles", "span_mv", "step_mv", "step_ratio", "tdec_ns", "energy_fj")
+FIGURES = ("residual_mv", "settle_cycles", "span_mv", "step_mv", "step_ratio", "tdec_ns", "energy_fj", "memory_mv")
 INFORMATION = (
     "native_mv", "trip_top_mv", "trip_bottom_mv",
     "fine_up_mv", "fine_down_mv", "coarse_up_mv", "coarse_down_mv",
@@ -18,13 +18,18 @@ INFORMATION = (
     "residual_near_top_mv", "residual_near_bottom_mv",
     "residual_common_up_mv", "residual_common_down_mv", "residual_common_low_mv", "residual_common_high_mv",
     "residual_refresh_up_mv", "residual_refresh_down_mv",
+    "memory_up_mv", "memory_down_mv",
 )
 PRINTED = FIGURES + INFORMATION
-COLUMNS = ("reset", "cal", "fast", "input", "common", "end", "keep", "restart")
+COLUMNS = ("reset", "cal", "fast", "input", "common", "end", "keep", "restart", "before")
 DUT = "xdut VDD VSS CLK INP INN"
 DUT_LINE = "^" + DUT
 VDD = 1.8
 RESIDUAL_LIMIT_MV = 1.5
+MEMORY_LIMIT_MV = 0.1
+# Planted memories: one just past the limit, one well past it, with the two signs swapped.
+PLANT_UP_MV = 0.12
+PLANT_DOWN_MV = 0.3
 CORES = 3
 
 
@@ -72,6 +77,29 @@ def offset(millivolts):
     return (DUT_LINE, f"voffset SHIFTED INP dc {millivolts}m\n" + DUT.replace("INP", "SHIFTED"))
 
 
+def history(after_plus, after_minus, constant=0):
+    """An input offset that follows the input of the cycle before, as a memory would.
+
+    DIFF is sampled while CLK is high and passed on while it is low, so during an evaluation
+    HELD holds the input of the cycle before. The DUT's INP then sees after_plus (mV per
+    200 mV) times a positive held input, and after_minus times a negative one, so the trip
+    point moves by -after_plus mV after a cycle at +200 mV and by +after_minus mV after one at
+    -200 mV. `constant` (mV) adds a fixed series offset as offset() does. Ideal switches and
+    sources, in a test copy of the deck only."""
+    plus, minus = after_plus / 200, after_minus / 200
+    lines = (
+        "ehist_in HIST_IN 0 DIFF 0 1\n"
+        "shist_a HIST_IN HIST_A CLK 0 histswitch\n"
+        "chist_a HIST_A 0 1p\n"
+        "ehist_b HIST_B_IN 0 HIST_A 0 1\n"
+        "shist_b HIST_B_IN HELD CLOCKDRIVE CLK histswitch\n"
+        "chist_b HELD 0 1p\n"
+        ".model histswitch sw vt={half} vh=0.1 ron=10 roff=1e12\n"
+        "bhist SHIFTED INP v = {constant}m + {plus} * max(v(HELD), 0) + {minus} * min(v(HELD), 0)\n"
+    ).format(half=VDD / 2, plus=plus, minus=minus, constant=constant)
+    return (DUT_LINE, lines + DUT.replace("INP", "SHIFTED"))
+
+
 def stage_row(stage, **columns):
     def edit(match):
         values = match.group(2).split()
@@ -91,8 +119,10 @@ def trim_report():
 
 RUNS = {
     "nominal": (),
-    "shifted": (offset(5),),
-    "loaded": ((DUT_LINE, "cknown CLK 0 100f\n" + DUT),),
+    # The shifted and loaded runs also carry a planted memory, one sign each, which moves
+    # neither the native trip point by more than 0.01 mV nor the energy.
+    "shifted": (history(PLANT_UP_MV, 0, constant=5),),
+    "loaded": (history(0, PLANT_DOWN_MV), (r"^(cinp INP CM 1p)$", "\\1\ncknown CLK 0 100f")),
     "unbracketed": (offset(300),),
     # Calibrations with a programmed input of each sign, a protocol held beyond the top end,
     # bisections with no pumping between them, a restart without drift (refresh_down) and one
@@ -161,6 +191,21 @@ def test_unbracketed_trip_prints_the_edge(runs):
     assert values["trip_top_mv"] == pytest.approx(-200, abs=1e-6)
     assert values["trip_bottom_mv"] == pytest.approx(-200, abs=1e-6)
     assert values["settle_cycles"] == 65
+
+
+# MEMORY
+def test_nominal_schematic_has_no_memory(runs):
+    values = figures(log(runs, "nominal"))
+    assert values["memory_mv"] < 0.02
+
+
+@pytest.mark.parametrize("name, up, down", [("shifted", PLANT_UP_MV, 0), ("loaded", 0, PLANT_DOWN_MV)])
+def test_planted_memory_is_found(runs, name, up, down):
+    values = figures(log(runs, name))
+    assert values["memory_up_mv"] == pytest.approx(up, abs=0.02)
+    assert values["memory_down_mv"] == pytest.approx(down, abs=0.02)
+    assert values["memory_mv"] == pytest.approx(max(up, down), abs=0.02)
+    assert values["memory_mv"] > MEMORY_LIMIT_MV
 
 
 # CALIBRATION
@@ -247,6 +292,8 @@ def test_parser_needs_every_figure():
     assert figures(text)["residual_mv"] == 1.0
     with pytest.raises(ValueError, match="span_mv"):
         figures(text.replace("span_mv = 1.0\n", ""))
+    with pytest.raises(ValueError, match="memory_mv"):
+        figures(text.replace("memory_mv = 1.0\n", ""))
 
 
 @pytest.mark.parametrize("text", [

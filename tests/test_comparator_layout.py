@@ -28,7 +28,7 @@ def schematic_devices(kit):
 
 def drawn_devices(kit):
     devices = defaultdict(float)
-    for _, kind, size, split, columns, gates in comparator_layout.strips():
+    for _, kind, size, split, columns, gates in comparator_layout.strips(kit):
         width, length = comparator.SIZES[kit][size]
         for index, gate in enumerate(gates):
             drain, source = columns[index], columns[index + 1]
@@ -66,10 +66,10 @@ def test_layout_draws_every_schematic_capacitor(kit):
 
 
 def test_floorplan_check_sees_a_swapped_gate(monkeypatch):
-    plan = list(comparator_layout.strips())
+    plan = list(comparator_layout.strips("sky130"))
     name, kind, size, split, columns, gates = plan[-1]
     plan[-1] = (name, kind, size, split, columns, list(reversed(gates)))
-    monkeypatch.setattr(comparator_layout, "strips", lambda: plan)
+    monkeypatch.setattr(comparator_layout, "strips", lambda kit: plan)
     assert drawn_devices("sky130") != schematic_devices("sky130")
 
 
@@ -169,3 +169,11 @@ def test_strips_too_close_are_refused(monkeypatch):
     monkeypatch.setattr(comparator_layout, "LOGIC", moved)
     with pytest.raises(ValueError, match="too close"):
         comparator_layout.draw("sky130")
+
+
+@pytest.mark.parametrize("length, stride", [(150, 1), (520, 1), (530, 2), (800, 2), (1400, 3)])
+def test_gate_stride_keeps_the_contact_space(length, stride):
+    from rotrim.kit import sky130
+    assert sky130.gate_stride(length) == stride
+    reach = stride * sky130.COLUMN_PITCH - length // 2 - sky130.CONTACT // 2
+    assert reach >= sky130.GATE_CONTACT_SPACE

@@ -8,7 +8,7 @@ from rotrim.block import comparator
 DEVICES = {
     "xmclk_n1": ("n", "clock_n1"), "xmclk_p1": ("p", "clock_p1"),
     "xmclk_n2": ("n", "clock_n2"), "xmclk_p2": ("p", "clock_p2"),
-    "xmtail": ("n", "tail"),
+    "xmtail": ("n", "tail"), "xmtailset": ("n", "tail_set"),
     "xmin_p": ("n", "input"), "xmin_n": ("n", "input"),
     "xmtrim_pa": ("n", "trim"), "xmtrim_pb": ("n", "trim"),
     "xmtrim_na": ("n", "trim"), "xmtrim_nb": ("n", "trim"),

@@ -1,4 +1,4 @@
-Comparator offset calibration: power-up, trim range, pump steps, calibration cases, decision time and energy
+Comparator offset calibration: power-up, memory, trim range, pump steps, calibration cases, decision time and energy
 .param vdd=1.8
 .param vcm=1.0
 .param vcm_low=0.9
@@ -108,38 +108,44 @@ let window = 4m
 * RST is held 200 ns where the trim is near mid-trim and 500 ns where it was left near an end.
 * At power-up it is high from time 0, so 49 reset cycles hold it for 506 ns. coarse_up and
 * to_top together make 64 coarse cycles from mid-trim, as do coarse_down and to_bottom.
+* The memory stages bisect the calibrated trip point of power-up again, at the same trim, with
+* every test cycle preceded by one cycle at +bracket (1) or -bracket (-1) in the before column,
+* windowed around the trip point of power-up.
 let inside = 2m
 let vcm_up = vcm + dvcm
 let vcm_down = vcm - dvcm
-*                            reset  cal  fast  input   common        end   keep  restart
-compose power_up     values  49     64   16    0       $&vcm         0     0     0
-compose mid_trim     values  20     0    0     0       $&vcm         0     0     0
-compose fine_up      values  0      1    0     0.2     $&vcm         0     0     0
-compose fine_down    values  20     1    0     (-0.2)  $&vcm         0     0     0
-compose coarse_up    values  20     1    1     0.2     $&vcm         0     0     0
-compose to_top       values  0      63   63    0.2     $&vcm         0     0     0
-compose from_top     values  0      64   16    0       $&vcm         0     0     0
-compose coarse_down  values  20     1    1     (-0.2)  $&vcm         0     0     0
-compose to_bottom    values  0      63   63    (-0.2)  $&vcm         0     0     0
-compose from_bottom  values  0      64   16    0       $&vcm         0     1     0
-compose common_up    values  0      0    0     0       $&vcm_up      0     0     0
-compose common_down  values  0      0    0     0       $&vcm_down    0     0     0
-compose common_low   values  20     64   16    0       $&vcm_low     0     0     0
-compose common_high  values  20     64   16    0       $&vcm_high    0     0     0
-compose near_top     values  20     64   16    0       $&vcm         1     0     0
-compose near_bottom  values  50     64   16    0       $&vcm         (-1)  0     0
-compose refresh_up   values  0      8    0     0       $&vcm         0     0     1
-compose refresh_down values  0      8    0     0       $&vcm         0     0     (-1)
-set stages = ( power_up mid_trim fine_up fine_down coarse_up to_top from_top coarse_down
-+ to_bottom from_bottom common_up common_down common_low common_high near_top near_bottom
-+ refresh_up refresh_down )
+*                            reset  cal  fast  input   common        end   keep  restart  before
+compose power_up     values  49     64   16    0       $&vcm         0     0     0        0
+compose memory_up    values  0      0    0     0       $&vcm         0     0     0        1
+compose memory_down  values  0      0    0     0       $&vcm         0     0     0        (-1)
+compose mid_trim     values  20     0    0     0       $&vcm         0     0     0        0
+compose fine_up      values  0      1    0     0.2     $&vcm         0     0     0        0
+compose fine_down    values  20     1    0     (-0.2)  $&vcm         0     0     0        0
+compose coarse_up    values  20     1    1     0.2     $&vcm         0     0     0        0
+compose to_top       values  0      63   63    0.2     $&vcm         0     0     0        0
+compose from_top     values  0      64   16    0       $&vcm         0     0     0        0
+compose coarse_down  values  20     1    1     (-0.2)  $&vcm         0     0     0        0
+compose to_bottom    values  0      63   63    (-0.2)  $&vcm         0     0     0        0
+compose from_bottom  values  0      64   16    0       $&vcm         0     1     0        0
+compose common_up    values  0      0    0     0       $&vcm_up      0     0     0        0
+compose common_down  values  0      0    0     0       $&vcm_down    0     0     0        0
+compose common_low   values  20     64   16    0       $&vcm_low     0     0     0        0
+compose common_high  values  20     64   16    0       $&vcm_high    0     0     0        0
+compose near_top     values  20     64   16    0       $&vcm         1     0     0        0
+compose near_bottom  values  50     64   16    0       $&vcm         (-1)  0     0        0
+compose refresh_up   values  0      8    0     0       $&vcm         0     0     1        0
+compose refresh_down values  0      8    0     0       $&vcm         0     0     (-1)     0
+set stages = ( power_up memory_up memory_down mid_trim fine_up fine_down coarse_up to_top from_top
++ coarse_down to_bottom from_bottom common_up common_down common_low common_high near_top
++ near_bottom refresh_up refresh_down )
 
 * A mismatch sample is calibrated at the middle of the common-mode range only, and the ends of
 * the range are left to the corners.
 set every_stage = ( $stages )
 if sampled ne 0
-  set stages = ( power_up mid_trim fine_up fine_down coarse_up to_top from_top coarse_down
-+ to_bottom from_bottom common_up common_down near_top near_bottom refresh_up refresh_down )
+  set stages = ( power_up memory_up memory_down mid_trim fine_up fine_down coarse_up to_top
++ from_top coarse_down to_bottom from_bottom common_up common_down near_top near_bottom
++ refresh_up refresh_down )
 end
 
 * STATE
@@ -153,7 +159,7 @@ foreach stage $every_stage
 end
 foreach stage $stages
   let row = $stage
-  let cycles = cycles + row[0] + row[1] + steps + 6
+  let cycles = cycles + row[0] + row[1] + (steps + 6) * (1 + (row[8] ne 0))
 end
 let tran_stop = first_edge + (cycles + 1) * period
 let cycle = 0
@@ -210,6 +216,9 @@ foreach stage $stages
     let toward_mid = (trip_mid_trim gt end_trip) - (trip_mid_trim lt end_trip)
     let level = end_trip + toward_mid * inside
   end
+  if row[8] ne 0
+    let level = trip_power_up
+  end
   alter vcm dc = $&common
   alter vtrim dc = $&common
 
@@ -222,10 +231,20 @@ foreach stage $stages
   let bracketed = 0
   let windowed = abs(level) lt (bracket - window)
   let step = 0
+  let priming = 0
   while finished eq 0
 
     * NEXT INPUT
-    if (step eq 0) or ((step + 1) ge first_test)
+    * In a memory stage the cycles from the first test on alternate between a priming cycle at
+    * the before column's input and a bisection test.
+    if (row[8] ne 0) and ((step + 1) ge first_test)
+      let priming = 1 - priming
+    end
+    if priming
+      let tested = row[8] * bracket
+      alter vdiff dc = $&tested
+    end
+    if (priming eq 0) and ((step eq 0) or ((step + 1) ge first_test))
       let tested = level
       if (step + 1) ge first_test
         let tested = bracket
@@ -296,7 +315,7 @@ foreach stage $stages
       end
 
       * BISECTION
-      if step ge first_test
+      if (step ge first_test) and (priming eq 0)
         if test eq 0
           let decide_high = decision
         end
@@ -425,6 +444,12 @@ let trip_bottom_mv = 1e3 * trip_to_bottom
 let span_mv = 1e3 * min(abs(trip_to_top - trip_mid_trim), abs(trip_to_bottom - trip_mid_trim))
 let settle_cycles = max(settle_from_top, settle_from_bottom)
 
+* MEMORY
+* The calibrated trip point moved by a large input in the cycle before each test.
+let memory_up_mv = 1e3 * abs(trip_memory_up - trip_power_up)
+let memory_down_mv = 1e3 * abs(trip_memory_down - trip_power_up)
+let memory_mv = max(memory_up_mv, memory_down_mv)
+
 * RESIDUAL OFFSET
 let residual_power_up_mv = 1e3 * abs(trip_power_up - level_power_up)
 let residual_from_top_mv = 1e3 * abs(trip_from_top - level_from_top)
@@ -472,6 +497,9 @@ end
 print residual_refresh_up_mv
 print residual_refresh_down_mv
 print residual_mv
+print memory_up_mv
+print memory_down_mv
+print memory_mv
 print settle_cycles
 print span_mv
 print step_mv

@@ -13,8 +13,8 @@ KITS = ("sky130", "sg13g2")
 SIZES = {
     "sky130": {
         "clock_n1": (0.42, 0.15), "clock_p1": (0.42, 0.15),
-        "clock_n2": (0.42, 0.15), "clock_p2": (0.63, 0.15),
-        "tail": (1.0, 0.15),
+        "clock_n2": (0.42, 0.15), "clock_p2": (0.42, 0.15),
+        "tail": (1.0, 0.15), "tail_set": (0.42, 0.15),
         "input": (2.5, 0.3),
         "trim": (0.42, 0.3),
         "latch_n": (0.6, 0.15), "latch_p": (0.42, 0.15),
@@ -35,7 +35,7 @@ SIZES = {
     "sg13g2": {
         "clock_n1": (0.42, 0.13), "clock_p1": (0.42, 0.13),
         "clock_n2": (0.42, 0.13), "clock_p2": (0.84, 0.13),
-        "tail": (1.2, 0.13),
+        "tail": (1.2, 0.13), "tail_set": (0.42, 0.13),
         "input": (3.0, 0.26),
         "trim": (0.42, 0.18),
         "latch_n": (0.7, 0.13), "latch_p": (0.42, 0.13),
@@ -166,6 +166,10 @@ def build(kit):
 
     # TAIL, INPUT AND TRIM PAIRS
     nmos("mtail", "tail", "tail", "clock", "VSS")
+    # While CLK is low the tail floats, and the input pair charges it to a level set by the
+    # larger input, which the next evaluation starts from. That moved the trip point by up to
+    # 0.32 mV after a large input, so a switch holds the tail at VTRIM in reset.
+    nmos("mtailset", "tail_set", "tail", "clock_bar", "VTRIM")
     nmos("min_p", "input", "int_p", "INP", "tail")
     nmos("min_n", "input", "int_n", "INN", "tail")
     # Each trim device is two gates in series, because one gate column of the layout holds

@@ -20,7 +20,8 @@ BANDS = [("tail", "n"), ("input", "n"), ("latch", "n"), ("pmos", "p")]
 # from left to right, the net of each gate, and where each column's line goes: "u" to
 # the channel above, "d" to the channel below, "b" to both, or a channel number. A line
 # that carries VSS or VDD always goes to its rail. Gates go to the channel on their pad side.
-# Columns are on even and gates on odd column pitches.
+# Columns are on even and gates on odd column pitches, except in a strip whose gates are too
+# long for that: its columns stand 2 * stride pitches apart (the kit's gate_stride).
 HALF = [
     ("trim", "input", -12, "trim", 1, ["int_p", "trim_mid_p", "tail"], ["TP", "TP"], "uud", {}),
     ("latch_n", "latch", -4, "latch_n", 1, ["int_p", "lat_p"], ["lat_n"], "du", {}),
@@ -45,8 +46,9 @@ LOGIC = [
     ("pulse_p", "pmos", -26, "logic_p", 1, ["VDD", "logic_pulse_mid", "pulse"], ["cal_b", "clock"], "ddd", {}),
     ("clock_n2", "latch", -20, "clock_n2", 1, ["VSS", "clock"], ["clock_bar"], "uw", {}),
     ("clock_p2", "pmos", -20, "clock_p2", 1, ["VDD", "clock"], ["clock_bar"], "dd", {}),
-    ("clock_n1", "latch", -14, "clock_n1", 1, ["VSS", "clock_bar"], ["CLK"], "uu", {}),
-    ("clock_p1", "pmos", -14, "clock_p1", 1, ["VDD", "clock_bar"], ["CLK"], "dd", {}),
+    ("clock_n1", "latch", -16, "clock_n1", 1, ["VSS", "clock_bar"], ["CLK"], "uw", {}),
+    ("tailset", "tail", -13, "tail_set", 1, ["VTRIM", "tail"], ["clock_bar"], "uu", {}),
+    ("clock_p1", "pmos", -16, "clock_p1", 1, ["VDD", "clock_bar"], ["CLK"], "dd", {}),
     ("buffer_n", "latch", 12, "buffer_n", 1, ["inv_p", "VSS", "inv_n"], ["lat_p", "lat_n"], "uuu", {}),
     ("buffer_p", "pmos", 12, "buffer_p", 1, ["inv_p", "VDD", "inv_n"], ["lat_p", "lat_n"], "ddd", {}),
     ("nor_n", "latch", 18, "nor_n", 1, ["VSS", "OUTN", "VSS", "OUTP", "VSS"],
@@ -59,7 +61,9 @@ LOGIC = [
      ["pulse_late", "OUTP", "OUTN", "pulse_late"], "ddddd", {}),
 ]
 
-# The clock output also reaches the tail gates in the lowest channel.
+# The clock and its inverse also reach the tail's gates in the lowest channel. The tail's
+# switch to VTRIM sits under the clock buffer, so the inverse clock comes straight down to
+# its gate, and only the tail, charged from VTRIM, runs the length of that channel.
 WIDE = {"w": {0, 2}}
 
 TWINS = [("int_p", "int_n"), ("lat_p", "lat_n"), ("inv_p", "inv_n"), ("trim_mid_p", "trim_mid_n"),
@@ -71,9 +75,11 @@ RAILS = {"VSS": "down", "VDD": "up"}
 
 # Tracks kept off neighbouring levels. The latch nodes swing apart during regeneration, so
 # their coupling counts twice, and a clock or input track beside only one node of a pair
-# would load or kick that side alone.
+# would load or kick that side alone. The tail and the inverse clock move against the clock
+# at both edges, and the tail is charged from VTRIM, so their coupling to it costs energy.
 APART = [("lat_p", "lat_n"), ("lat_p", "clock"), ("lat_n", "clock"),
          ("int_p", "INP"), ("int_p", "INN"), ("int_n", "INP"), ("int_n", "INN"),
+         ("clock", "tail"), ("clock", "clock_bar"), ("clock", "VTRIM"),
 ]
 
 # The clock's track runs between the two latch nodes' tracks, two levels from each, so the
@@ -135,7 +141,7 @@ PUMP_CENTRE = [
 # line at x (in column pitches from the axis), or rises on met3 from the pump row to a
 # capacitor.
 LINKS = [("cal_b", 2, -27), ("pulse", 2, -25), ("pulse_late", 2, 33), ("kick_p_b", 2, 29), ("kick_n_b", 2, 35),
-         ("TP", 1, -38), ("TN", 1, 38)]
+         ("TP", 1, -38), ("TN", 1, 38), ("VTRIM", 0, -31)]
 
 
 # CAPACITORS
@@ -181,27 +187,32 @@ def twin(net):
     return net
 
 
-def mirrored(strip):
+def stride(kit, size):
+    """Column pitches from a column to its gate in a strip of `size`."""
+    return kit_module(kit).gate_stride(round(SIZES[kit][size][1] * 1000))
+
+
+def mirrored(strip, kit):
     name, band, first, size, split, columns, gates, attach, ties = strip
-    last = first + 2 * (len(columns) - 1)
+    last = first + 2 * stride(kit, size) * (len(columns) - 1)
     flipped = {len(gates) - 1 - index: "right" if side == "left" else "left" for index, side in ties.items()}
     return (name + "_right", band, -last, size, split, [twin(net) for net in reversed(columns)],
             [twin(net) for net in reversed(gates)], attach[::-1], flipped)
 
 
-def floorplan():
+def floorplan(kit):
     left = [(name + "_left", *rest) for name, *rest in HALF]
-    return left + CENTRE + [mirrored(strip) for strip in HALF] + LOGIC
+    return left + CENTRE + [mirrored(strip, kit) for strip in HALF] + LOGIC
 
 
-def pump_floorplan():
+def pump_floorplan(kit):
     left = [(name + "_left", *rest) for name, *rest in PUMP_HALF]
-    return left + PUMP_CENTRE + [mirrored(strip) for strip in PUMP_HALF]
+    return left + PUMP_CENTRE + [mirrored(strip, kit) for strip in PUMP_HALF]
 
 
-def strips():
+def strips(kit):
     """Every strip of both rows as (name, kind, size, split, columns, gates)."""
-    for bands, plan in ((BANDS, floorplan()), (PUMP_BANDS, pump_floorplan())):
+    for bands, plan in ((BANDS, floorplan(kit)), (PUMP_BANDS, pump_floorplan(kit))):
         kinds = dict(bands)
         for name, band, first, size, split, columns, gates, attach, ties in plan:
             yield name, kinds[band], size, split, columns, gates
@@ -572,8 +583,8 @@ def draw(kit):
                 if side_net != "VSS":
                     pump_anchors[0].setdefault(side_net, []).append(side_x)
 
-    core = draw_row(tech, sizes, layout, "comparator_core", BANDS, floorplan(), core_anchors, APART, ORDER)
-    pump = draw_row(tech, sizes, layout, "comparator_pump", PUMP_BANDS, pump_floorplan(), pump_anchors,
+    core = draw_row(tech, sizes, layout, "comparator_core", BANDS, floorplan(kit), core_anchors, APART, ORDER)
+    pump = draw_row(tech, sizes, layout, "comparator_pump", PUMP_BANDS, pump_floorplan(kit), pump_anchors,
                     PUMP_APART, low_vt=LOW_VT[kit], mirror=True)
 
     # The pump row is mirrored onto the core, so the two VDD taps face each other across one

@@ -53,6 +53,7 @@ NWELL_ENCLOSURE = 180         # diff/tap.8, diff/tap.10
 DIFF_SPACE = 270              # diff/tap.3
 MET1_LINE = 2 * VIA1_ENCLOSURE + VIA1
 COLUMN_PITCH = 400            # contact column to gate column
+GATE_CONTACT_SPACE = 55       # licon.11, diffusion contact to gate
 GATE_CONTACT_GAP = 300        # diffusion to gate licon, above licon.9 and licon.14
 TAP_HEIGHT = 300
 TAP_GAP = 270                 # device diffusion to tap strip
@@ -175,6 +176,15 @@ class Strip:
         self.pad_top = pad_top
 
 
+def gate_stride(length):
+    """Column pitches from a contact column to the gate, for a gate `length` nm long.
+
+    A gate up to 520 nm fits between columns one pitch away from it; a longer one moves its
+    columns out by whole pitches, so every line stays on the column grid."""
+    needed = length // 2 + CONTACT // 2 + GATE_CONTACT_SPACE
+    return -(-needed // COLUMN_PITCH)
+
+
 def strip(layout, kind, width, length, columns, gates, ties=None):
     """A diffusion of `width` nm with len(gates) gates of `length` nm along x.
 
@@ -188,8 +198,9 @@ def strip(layout, kind, width, length, columns, gates, ties=None):
     if ties:
         name += "_tie" + "".join(f"{index}{side[0]}" for index, side in sorted(ties.items()))
     edge = CONTACT // 2 + DIFF_CONTACT_ENCLOSURE
-    xs = [edge + 2 * COLUMN_PITCH * i for i in range(len(columns))]
-    gate_xs = [x + COLUMN_PITCH for x in xs[:-1]]
+    stride = gate_stride(length) * COLUMN_PITCH
+    xs = [edge + 2 * stride * i for i in range(len(columns))]
+    gate_xs = [x + stride for x in xs[:-1]]
     right = xs[-1] + edge
     gate_licon = width + GATE_CONTACT_GAP
     pad_bottom = gate_licon - POLY_CONTACT_END_ENCLOSURE

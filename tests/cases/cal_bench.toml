@@ -240,3 +240,24 @@ figure = "cal.residual_refresh_down_mv"
 min = -1
 max = 1000
 unit = "mV"
+
+[[spec]]
+name = "memory"
+figure = "cal.memory_mv"
+min = -1
+max = 1000
+unit = "mV"
+
+[[spec]]
+name = "memory_up"
+figure = "cal.memory_up_mv"
+min = -1
+max = 1000
+unit = "mV"
+
+[[spec]]
+name = "memory_down"
+figure = "cal.memory_down_mv"
+min = -1
+max = 1000
+unit = "mV"
