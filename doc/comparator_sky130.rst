@@ -75,15 +75,22 @@ settled within 0.2 mV. The design asks for 100 pF, and bench ``cal`` has it.
 
 Each trim device is two 0.42/0.3 gates in series, which lowers the trim gain by about a
 quarter from the single 0.42/0.5 device of an earlier landing. A single gate of the same gain
-is drawn by stretching the strip (its contact columns stand two pitches from a gate longer than
-about 0.5 um, DRC and LVS clean with 0.6, 0.7 and 0.8 um gates), but single gates did worse near the ends of the range, where a fine step
-outward shrinks while a coarse step inward grows. With a single 0.42/0.6 gate (span 58.6 mV at
-tt) the programmed offset 2 mV inside the top end settled 1.65 mV short at ss_cold. With
-0.42/0.8 every corner was met, but in the Monte Carlo of ``signoff run`` a sample with 16 mV of
-native offset settled 8.6 mV short 2 mV inside the bottom end and one with 22 mV settled
-1.59 mV short at power-up. With 0.42/0.7 (span 52.1 mV at tt, as the stacks give) a sample
-with 19 mV settled 9.3 mV short inside the bottom end and one with 28 mV 1.71 mV short at
-power-up, because the fast phase stops farther from an end than 48 fine steps can cover. The
+can be drawn by stretching the strip, whose contact columns then stand two pitches from a gate
+longer than about 0.5 um (``signoff run --only drc,lvs`` passed with 0.6, 0.7 and 0.8 um
+gates). Single gates did worse near the ends of the range, where a fine step outward shrinks
+while a coarse step inward grows:
+
+- 0.42/0.6 (span 58.6 mV at tt): the programmed offset 2 mV inside the top end settled
+  1.65 mV short at ss_cold (``signoff sim`` at the three corners on that layout's extracted
+  netlist).
+- 0.42/0.8: every corner was met in the same kind of run, but in the Monte Carlo of a
+  ``signoff run`` a sample with 16 mV of native offset settled 8.6 mV short 2 mV inside the
+  bottom end, and one with 22 mV settled 1.59 mV short at power-up.
+- 0.42/0.7 (span 52.1 mV at tt, as the stacks give): in the Monte Carlo of a ``signoff run`` a
+  sample with 19 mV settled 9.3 mV short inside the bottom end, and one with 28 mV settled
+  1.71 mV short at power-up.
+
+In each case the fast phase stops farther from an end than 48 fine steps can cover, so the
 stacks stayed.
 
 We chose geometric steps, with the clamp set by a capacitor ratio, because the steps, the step
@@ -116,24 +123,25 @@ tail.
 
 An NMOS switch from the tail to VTRIM, gated by the inverse clock, now holds the tail at VTRIM
 in every reset phase. In sample 5 an ideal switch to a fixed 0.45 V took the memory from 0.32
-to 0.055 mV, and the drawn switch to 0.055 mV (hand runs of the memory stages only, through
-``signoff sim``'s init). The switch turns on one inverter delay before the tail device turns
+to 0.055 mV, and the drawn switch to 0.055 mV (ngspice runs of the memory stages only, outside
+``signoff`` with its init, on edited copies of that sample's deck and extracted netlist). The switch turns on one inverter delay before the tail device turns
 off, and the current that flows then from VTRIM precharges the tail early. A switch gated one
 inverter later drew half the charge from VTRIM but more from VDD, and read 317.1 fJ at ff_hot
-against 299.2 fJ (the extracted netlist edited by hand). Two switches with the inverse clock
-routed along the lowest channel read 314.0 fJ at ff_hot, so the one switch sits under the clock
+against 299.2 fJ (``signoff sim`` at ff_hot on edited copies of the extracted netlist). Two
+switches with the inverse clock routed along the lowest channel read 314.0 fJ at ff_hot
+(``signoff sim`` on that layout's extracted netlist), so the one switch sits under the clock
 buffer, and the clock track keeps a level away from the tail, inverse-clock and VTRIM tracks
-(302.2 to 299.2 fJ). The second-stage clock PMOS went from 0.63 to 0.42 um, which took ff_hot
+(302.2 to 299.2 fJ, ``signoff sim`` at ff_hot on each layout's extracted netlist). The second-stage clock PMOS went from 0.63 to 0.42 um, which took ff_hot
 from 299.4 to 293.6 fJ and the decision time at ss_cold from 2.66 to 2.77 ns (``signoff sim``
 at the corners with single 0.42/0.8 trim gates).
 
 The unequal fine steps that the previous landing saw in sample 19 with the middle nodes reset
 are the size of the deck's reading noise. In sample 37 of a trial design, which read 0.302 and 0.406 mV at the deck's
 ``reltol=3e-4``, the trim nodes moved by 3.761 and 3.722 mV, and at ``reltol=1e-4`` the same
-deck read 0.350 and 0.358 mV and a memory of 0.008 instead of 0.039 mV (hand runs of the first
-six stages). Only the trip point read at mid-trim moved, by 0.048 mV, so the deck reads a
+deck read 0.350 and 0.358 mV and a memory of 0.008 instead of 0.039 mV (ngspice runs of the first
+six stages outside ``signoff`` with its init, on copies of that sample's deck). Only the trip point read at mid-trim moved, by 0.048 mV, so the deck reads a
 calibrated trip point to about +-0.05 mV. The full deck took 215 s at ``reltol=3e-4`` and 306 s
-at ``reltol=1e-4`` for that sample, and the two-core CI budget cannot pay 40 % more, so the
+at ``reltol=1e-4`` for that sample (the same kind of run, timed side by side on 8 cores), and the two-core CI budget cannot pay 40 % more, so the
 deck keeps ``reltol=3e-4`` and its figures carry that noise (issue 15 weighs the cost).
 
 Pump logic
@@ -322,7 +330,8 @@ clamped range. ``storage_switch_min_l`` moves the droop at ff_hot from 0.278 to 
 the storage switches are held deep off, and stays listed.
 
 The review's random fault draw left four single-device edits uncaught. Run again with benches
-cal and hold on this landing's schematic at tt, each meets every row. An N-side coarse storage
+cal and hold on this landing's schematic at tt (``signoff sim`` with the edited netlist), each
+meets every row. An N-side coarse storage
 or precharge NMOS at half width leaves the steps as they are and the residual within 0.11 mV of
 the unedited 0.51 mV, because the PMOS of the same gate carries the charge. An NMOS latch device at 0.42 um moves the native offset from
 -0.01 to -0.71 mV, which calibration removes. A store NAND without its pulse_late PMOS leaves
