@@ -144,6 +144,46 @@ calibrated trip point to about +-0.05 mV. The full deck took 215 s at ``reltol=3
 at ``reltol=1e-4`` for that sample (the same kind of run, timed side by side on 8 cores), and the two-core CI budget cannot pay 40 % more, so the
 deck keeps ``reltol=3e-4`` and its figures carry that noise (issue 15 weighs the cost).
 
+The worst Monte Carlo readings of this landing are mostly that noise. We ran the cal deck of
+samples 5, 16, 17 and 20 at tt on the extracted netlist, once at ``reltol=3e-4`` and once at
+``reltol=1e-4`` (copies of the deck that ``signoff sim signoff/comparator_sky130.toml cal
+--corner tt`` writes, with the sample's seed, run by ngspice under signoff's init).
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - memory at 3e-4 (mV)
+     - memory at 1e-4 (mV)
+     - fine step at 3e-4 (mV)
+     - fine step at 1e-4 (mV)
+   * - 5
+     - 0.133
+     - 0.008
+     - 0.349
+     - 0.327
+   * - 16
+     - 0.164
+     - 0.008
+     - 0.342
+     - 0.361
+   * - 17
+     - 0.023
+     - 0.008
+     - 0.504
+     - 0.349
+   * - 20
+     - 0.289
+     - 0.102
+     - 0.318
+     - 0.343
+
+Only sample 20 keeps a memory of about 0.1 mV at the tighter tolerance. An NMOS switch on each
+middle node of the trim stacks, gated by the inverse clock to VTRIM and added at the end of the
+same extracted netlists, read 0.070 mV there at ``reltol=1e-4`` (0.023 mV in samples 5 and 16)
+and 0.102 to 0.133 mV at ``reltol=3e-4``. It added 2.9 to 3.8 fJ at tt before any wiring,
+against 6.8 fJ of margin at ff_hot, so it was not drawn.
+
 Pump logic
 ----------
 
@@ -320,9 +360,12 @@ capacitors.
 The step ratio is met in every sample. Two Monte Carlo rows are not. The fine step reads 0.504 mV
 in sample 17 (0.278 mV up), which is the deck's reading noise on one step (see Memory). The
 memory exceeds 0.1 mV in 7 of 40 samples and reaches 0.289 mV in sample 20. The tail switch
-removed the tail's share, and what remains is the stacks' middle nodes and the reading noise.
-Resetting the middle nodes to VTRIM with the tail is the next step; a PMOS to VDD on each, which
-the previous landing tried, cost 8.5 fJ at ff_hot.
+removed the tail's share. At ``reltol=1e-4`` samples 5, 16 and 17 read a memory of 0.008 mV and
+a fine step of at most 0.361 mV, and sample 20 a memory of 0.102 mV (see Memory), so both misses
+are mostly the deck's reading noise, and the rows wait for a deck accurate enough to judge them
+within the CI budget (issue 15). Resetting the middle nodes to VTRIM took sample 20 to 0.070 mV
+at a cost the energy row cannot pay; a PMOS to VDD on each, which the previous landing tried,
+cost 8.5 fJ at ff_hot.
 
 The fault ``storage_cap_quarter`` is caught by the fine step (1.02 to 1.29 mV), and
 ``input_w_half`` by the residual (15.9 to 30.0 mV), because its native offset lies beyond the
