@@ -6,7 +6,7 @@ LAYOUT_KITS := sky130
 CONFIGS := $(foreach kit,$(KITS),signoff/comparator_$(kit).toml)
 SAMPLES ?= 200
 
-.PHONY: setup netlist gds signoff test mc
+.PHONY: setup netlist gds signoff test mc study
 
 setup: .venv/.installed
 
@@ -37,3 +37,10 @@ test: setup
 
 mc: setup gds
 	$(foreach config,$(CONFIGS),signoff sim $(config) cal --samples $(SAMPLES) &&) true
+
+# The switch study: channel leakage of the trim-node switches in hold at ff, 85 C and 1.62 V.
+study:
+	mkdir -p build/study
+	printf '.lib %s ff\n.temp 85\n.param vdd=1.62\n' "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" > build/study/corner.spice
+	printf 'set num_threads=1\nset ngbehavior=hsa\n' > build/study/.spiceinit
+	cd build/study && ngspice -b ../../benches/comparator/switches.sp | tee switches.txt | grep '_pa = '

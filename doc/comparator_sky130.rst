@@ -21,7 +21,7 @@ Pins
    * - CLK
      - high evaluates, low resets, 100 MHz
    * - INP, INN
-     - differential input, common mode 0.9 to 1.1 V
+     - differential input, common mode 0.95 to 1.05 V
    * - OUTP, OUTN
      - latched decision, OUTP high when INP wins
    * - CAL
@@ -31,8 +31,9 @@ Pins
    * - RST
      - TP and TN to VTRIM
    * - VTRIM
-     - mid-trim reference, tied to the input's common-mode reference and decoupled by at least
-       100 pF at the pin; it also precharges the tail in every reset phase
+     - mid-trim reference, tied to the input's common-mode reference and driven through at
+       most 1 kOhm, with no decoupling at the pin; it also precharges the tail in every reset
+       phase
 
 Calibration
 -----------
@@ -43,7 +44,7 @@ CAL is then high for 64 cycles with FAST high for the first 16. OUTP high moves 
 up, so the loop stops where the trip point equals the held input (0 V to cancel the offset, or a
 programmed offset). A refresh is 8 fine cycles.
 
-The design is calibrated at the signal's common mode, anywhere from 0.9 to 1.1 V. After a
+The design is calibrated at the signal's common mode, anywhere from 0.95 to 1.05 V. After a
 calibration the input common mode may move by dVCM = 15 mV either way, and a refresh corrects a
 drift of both trim nodes by up to dTCM = 10 mV. Both were 25 mV and 20 mV in the previous
 landing. In samples with a large native offset the trim moves far from mid-range, where a move
@@ -57,7 +58,8 @@ lifts or drops it, as the latched decision says, and a storage switch shares its
 trim node. The kick is the same for both nodes and both directions, so a step moves TP and TN by
 equal and opposite amounts and their common mode is pulled back towards VTRIM. A node cannot be
 pumped past the level its kicked pump node reaches, so the coarse pump, whose kick capacitor is a
-fifth of its total, stops at a symmetric clamp of about 0.35 V around VTRIM. The fine pump has no
+sixth of its total, stops at a symmetric clamp around VTRIM of 0.23 to 0.26 V at 1.62 V and
+0.28 to 0.31 V at 1.95 V (bench ``hold`` at 85 C at each corner, table below). The fine pump has no
 hold capacitor, so its kick is larger and its steps stay nearly equal across the range.
 
 The storage capacitors return to VTRIM rather than VSS. VTRIM follows the input's common mode,
@@ -71,7 +73,12 @@ and that charge reaches both trim nodes. Near an end of the range, where the two
 conduct very differently, the common-mode disturbance becomes a differential one. With 10 pF at
 the pin a programmed offset 2 mV inside the bottom end settled 7 mV short in one sample of an
 intermediate design (trim stacks of 0.42/0.4, hand runs of sample 5); with 30 pF or 100 pF it
-settled within 0.2 mV. The design asks for 100 pF, and bench ``cal`` has it.
+settled within 0.2 mV. That landing asked for 100 pF at the pin. A reusing chip drives VTRIM from
+a reference with some output resistance and cannot be asked for that much capacitance, so bench
+``cal`` and bench ``hold`` now drive VTRIM through 1 kOhm with nothing at the pin beyond the
+block's own wiring and devices. The storage capacitors hold the trim nodes to VTRIM, and the
+precharge that the tail switch and the pumps draw settles within the reset phase (see Hold over
+the supply range for the figures).
 
 Each trim device is two 0.42/0.3 gates in series, which lowers the trim gain by about a
 quarter from the single 0.42/0.5 device of an earlier landing. A single gate of the same gain
@@ -98,11 +105,119 @@ ratio and the clamp then follow capacitor ratios and the supply, not device curr
 the programmed-offset case near an end (design review C4), where the coarse steps approach the
 clamp slowly.
 
-Every switch on a trim or pump node is a low-threshold device. With standard devices at 1.62 V
-and -40 C a transmission gate near VTRIM barely conducts, and the first ss_cold runs on the
-schematic gave a 21 mV span and steps of 0.03 mV. Every storage and reset switch has two
-half-size dummies on the trim node's side. In hold the switches sit with their gates 0.65 V or
-more beyond off, so junction leakage sets the droop.
+The core and the logic use the kit's ``nfet_01v8`` and ``pfet_01v8``. Every switch on a trim or
+pump node is a low-threshold device (``nfet_01v8_lvt``, ``pfet_01v8_lvt``). With standard
+devices at 1.62 V and -40 C a transmission gate near VTRIM barely conducts, and the first
+ss_cold runs on the schematic gave a 21 mV span and steps of 0.03 mV. Every storage and reset
+switch has half-size dummies on the trim node's side. In hold the NMOS sit far beyond off, and
+the PMOS facing a trim node are long enough that junction leakage sets most of the droop (next
+section).
+
+Hold over the supply range
+--------------------------
+
+In hold the NMOS of every storage and reset switch has its gate at VSS and the PMOS its gate at
+VDD, and each pump node is held at VTRIM. The NMOS stay far beyond off at every level the trim
+nodes reach. The PMOS do not at the top end of the trim with the low supply: at 1.62 V with
+VTRIM at 1.05 V the top end stands at 1.28 V, so a PMOS gate is only 0.34 V beyond off. The
+previous landing's 0.35 um switches drooped 36.8 mV in 100 us at ff, 85 C, 1.62 V with VTRIM at
+1.1 V (design review D3). Three changes hold the trim there now:
+
+- The PMOS facing a trim node are long: the fine storage switch 0.84/0.5, the coarse one 8.0/0.5
+  and the reset switch 1.68/0.7, each with its half-size dummy at the same length.
+- The coarse storage PMOS is drawn as two 4 um fingers. The model bin of a 4 um finger leaks a
+  third as much per um as that of a 2 um finger (1.69 against 2.58 pA per finger of 4 and 2 um,
+  ``benches/comparator/switches.sp`` with the top end at 1.23 V and the finger width changed)
+  and conducts nearly as well at ss_cold (16.5 against 17.9 uS per um at 0.9 V and 10 mV, a DC
+  run of one finger at ss, -40 C, 1.62 V).
+- The common-mode range is 0.95 to 1.05 V, and the coarse kick capacitors went from 7.2 to
+  6.4 um, which lowers the clamp. With VTRIM at 1.1 V the droop read 1.03 mV at ff, 85 C,
+  1.62 V.
+
+Longer switches conduct less where both devices of a transmission gate are weak, near VTRIM at
+ss_cold. With VCM at 0.95 V at ss_cold, a fine storage PMOS of 0.84/0.7 gave a step ratio of
+67.7 and missed a programmed offset near either end by 5.2 to 5.7 mV, and 0.84/0.5 gave fine
+steps of 0.250 mV up and 0.116 mV down and missed by 4.4 to 4.7 mV. With VCM at 1.0 V, 0.84/0.5
+gave 0.250 and 0.213 mV and missed by at most 1.41 mV (``signoff sim`` of bench ``cal`` at
+ss_cold on each trial's extracted netlist, with ``--at vcm=1.0`` for the last). The programmed
+offset near the ends at ss_cold and the bottom of the common-mode range is one of the crossings
+of issue 14 and stands in ``signoff/pending``. The wider coarse PMOS also loads its gate drive
+with tens of fF, so the NAND and inverter that drive ``store_coarse_b`` and ``store_coarse`` are
+1.26 um wide.
+
+The channel leakage of each switch at the ends, from ``make study`` (``benches/comparator/
+switches.sp``, ff, 85 C, 1.62 V, VTRIM 1.05 V, top end 1.276 V and bottom end 0.805 V as bench
+``hold`` reads them there, each finger as drawn), in pA out of the trim node:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - PMOS, top end
+     - NMOS, bottom end
+   * - fine storage
+     - 1.05
+     - 0.011
+   * - coarse storage
+     - 5.10
+     - 0.022
+   * - reset
+     - 0.58
+     - 0.022
+   * - total
+     - 6.73
+     - 0.054
+
+The 6.73 pA take 0.22 mV in 100 us from 3.0 pF. Bench ``hold`` at the same point reads 0.466 mV
+on TP at the top end and 0.230 mV on TN at the bottom end; the difference, 0.236 mV, is the
+PMOS channels, and the 0.23 mV common to both nodes is junction leakage.
+
+Bench ``hold`` at 85 C at each corner, every supply of the range and both ends of the
+common-mode range, the trim at the top end on TP and the bottom end on TN, VTRIM through
+1 kOhm (``signoff sim signoff/comparator_sky130.toml hold --corner C --at temp=85
+--at vdd=1.62,1.8,1.95 --at vcm=0.95,1.05`` on this landing's extracted netlist), droop in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner at 85 C
+     - VCM
+     - 1.62 V
+     - 1.8 V
+     - 1.95 V
+   * - tt
+     - 0.95 V
+     - 0.213
+     - 0.210
+     - 0.210
+   * - tt
+     - 1.05 V
+     - 0.245
+     - 0.211
+     - 0.210
+   * - ss
+     - 0.95 V
+     - 0.189
+     - 0.194
+     - 0.189
+   * - ss
+     - 1.05 V
+     - 0.194
+     - 0.189
+     - 0.189
+   * - ff
+     - 0.95 V
+     - 0.252
+     - 0.236
+     - 0.236
+   * - ff
+     - 1.05 V
+     - 0.466
+     - 0.239
+     - 0.236
+
+The worst point, ff at 1.62 V with VCM at 1.05 V, is the project's own rows droop_low_supply and
+droop_low_supply_mc in ``signoff/comparator_sky130.toml``.
 
 Memory
 ------
@@ -218,14 +333,16 @@ Sizes
      - 0.6/0.15
    * - PMOS latch, reset devices, latch inverters, NOR gates, pump logic
      - 0.42/0.15
+   * - store inverter, coarse store NAND and inverter (N, P)
+     - 1.26/0.15, 1.26/0.15
    * - storage switch, fine (N, P; low threshold)
-     - 0.42/0.3, 0.84/0.35
+     - 0.42/0.3, 0.84/0.5
    * - storage switch, coarse (N, P; low threshold)
-     - 2.0/0.15, 4.0/0.35
+     - 2.0/0.15, 8.0/0.5 in two fingers
    * - precharge switch, fine and coarse (N, P; low threshold)
      - 0.42/0.15 and 0.42/0.35; 1.0/0.15 and 6.0/0.35
    * - reset switch (N, P; low threshold)
-     - 0.84/0.15, 0.84/0.35
+     - 0.84/0.15, 1.68/0.7
    * - kick drivers (N, P)
      - 0.84/0.15, 1.26/0.15
 
@@ -239,7 +356,7 @@ Sizes
    * - fine kick, up and down, each node
      - 1.0
    * - coarse kick, up and down, each node
-     - 7.2
+     - 6.4
    * - coarse hold, each node
      - 12.8
 

@@ -31,9 +31,10 @@ issue that builds it is named.
      - The minimum-L patch fails no row when the switch is held deep off
      - blocks a fault
      - Storage switch off at Vgs = 0 with its far side at a pump rail; SG13G2 switch by study
-     - fault ``storage_switch_min_l`` on row droop. On SKY130 the storage switches are held
-       deep off (gate 0.65 V or more beyond off), so junctions set the leakage and the patch
-       moves the droop from 0.278 to 0.282 mV at ff_hot: a listed miss in ``signoff/pending``
+     - fault ``storage_switch_min_l`` on the project's row droop_low_supply. At 1.62 V with
+       VTRIM at the top of the common-mode range the storage PMOS are held only 0.34 V beyond
+       off, where their length sets the leakage, so the patch (every storage switch at the
+       kit's minimum length) must fail that row
    * - R4
      - The drive to the ends never reaches them
      - blocks a fault and settle
@@ -145,19 +146,26 @@ serious. The issue that carries each is named where the fix is not in yet.
        provides
      - The rows hold with VTRIM driven through the pin table's output resistance (1 kOhm) and
        no capacitance beyond the block's own
-     - bench ``cal`` with that source on both kits; not built yet (issue 13)
+     - benches ``cal`` and ``hold`` drive VTRIM through 1 kOhm with no capacitor at the pin,
+       so every row of ``signoff/comparator_sky130.toml`` holds that way at the corners and
+       over the 40 samples; SG13G2 waits for issue 16
    * - D2
      - A plate over a switching track adds switched capacitance, and ff_hot has little energy
        margin
      - Plates only over circuits that are quiet while CAL is low
-     - rows energy and energy_mc on the extracted layout; the plate rule itself waits for
-       issue 13
+     - rows energy and energy_mc on the extracted layout. Every MiM plate stands in its own
+       rows above the pump row, over no circuit, which ``tests/test_comparator_layout.py``
+       checks on the drawn layout (nothing on diff, tap, poly, li1, met1 or met2 under a
+       plate, with a planted met2 track that it must find)
    * - D3
      - At 1.62 V and the top of the common-mode range the PMOS switches are held only 0.26 V
        beyond off, and the droop reaches 36.8 mV
      - A droop row of the project's own at ff, 85 C, low supply and the top of the range; the
        common-mode range stated from what passes
-     - not built yet (issue 13)
+     - rows droop_low_supply and droop_low_supply_mc of ``signoff/comparator_sky130.toml``
+       (ff, 85 C, 1.62 V, VCM and VTRIM at 1.05 V, the top of the range now stated as 0.95 to
+       1.05 V); bench ``hold`` at 85 C at every corner, supply and common-mode end in
+       ``doc/comparator_sky130.rst``
    * - D4
      - The comparator's CI budget was below its own cycle count
      - 70 core-minutes per comparator, 200 in all; the cost per cycle is profiled

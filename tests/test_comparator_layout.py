@@ -2,6 +2,7 @@ import io
 import re
 from collections import Counter, defaultdict
 
+import klayout.db as db
 import pytest
 
 from rotrim.block import comparator, comparator_layout
@@ -177,3 +178,48 @@ def test_gate_stride_keeps_the_contact_space(length, stride):
     assert sky130.gate_stride(length) == stride
     reach = stride * sky130.COLUMN_PITCH - length // 2 - sky130.CONTACT // 2
     assert reach >= sky130.GATE_CONTACT_SPACE
+
+
+def circuit_under_plates(layout, top):
+    """Area in nm2 of every device or routing layer below met3 that a MiM plate covers."""
+    tech = comparator_layout.kit_module("sky130")
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(tech.layer(layout, name))).merged()
+
+    plates = region("capm")
+    if plates.is_empty():
+        raise ValueError("the layout has no MiM plate")
+    covered = {}
+    for name in ("diff", "tap", "poly", "li1", "met1", "met2"):
+        overlap = plates & region(name)
+        if not overlap.is_empty():
+            covered[name] = overlap.area()
+    return covered
+
+
+@pytest.mark.parametrize("kit", LAYOUT_KITS)
+def test_plates_stand_over_no_circuit(kit):
+    # Design review D2: a switching track under a plate costs energy, and the storage plates
+    # sit over their own area, so nothing below met3 may lie under any plate.
+    layout, top, _ = comparator_layout.draw(kit)
+    assert circuit_under_plates(layout, top) == {}
+
+
+def test_plate_check_sees_a_track_under_a_plate():
+    layout, top, _ = comparator_layout.draw("sky130")
+    tech = comparator_layout.kit_module("sky130")
+    plate = next(iter(db.Region(top.begin_shapes_rec(tech.layer(layout, "capm"))).merged().each()))
+    centre = plate.bbox().center()
+    tech.box(top, "met2", centre.x - 100, centre.y - 100, centre.x + 100, centre.y + 100)
+    assert circuit_under_plates(layout, top) == {"met2": 200 * 200}
+
+
+def test_plate_check_refuses_a_layout_without_plates():
+    layout, top, _ = comparator_layout.draw("sky130")
+    tech = comparator_layout.kit_module("sky130")
+    layout.clear_layer(tech.layer(layout, "capm"))
+    for cell in layout.each_cell():
+        cell.clear(tech.layer(layout, "capm"))
+    with pytest.raises(ValueError, match="no MiM plate"):
+        circuit_under_plates(layout, top)

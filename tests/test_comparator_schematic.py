@@ -37,11 +37,15 @@ for side in ("p", "n"):
         f"xmkickdown_{side}_n": ("n", "kick_n"), f"xmkickdown_{side}_p": ("p", "kick_p"),
         f"xmkickup_{side}_n": ("n", "kick_n"), f"xmkickup_{side}_p": ("p", "kick_p"),
     })
-for gate in ("cal", "rstinv", "delay1", "delay2", "storeinv", "coarseinv", "chargeinv"):
+for gate in ("cal", "rstinv", "delay1", "delay2", "chargeinv"):
     DEVICES.update({f"xm{gate}_n": ("n", "logic_n"), f"xm{gate}_p": ("p", "logic_p")})
-for gate in ("pulse", "store", "coarse", "charge"):
+for gate in ("storeinv", "coarseinv"):
+    DEVICES.update({f"xm{gate}_n": ("n", "coarse_logic_n"), f"xm{gate}_p": ("p", "coarse_logic_p")})
+for gate in ("pulse", "store", "charge"):
     DEVICES.update({f"xm{gate}_na": ("n", "logic_n"), f"xm{gate}_nb": ("n", "logic_n"),
                     f"xm{gate}_pa": ("p", "logic_p"), f"xm{gate}_pb": ("p", "logic_p")})
+DEVICES.update({"xmcoarse_na": ("n", "coarse_logic_n"), "xmcoarse_nb": ("n", "coarse_logic_n"),
+                "xmcoarse_pa": ("p", "coarse_logic_p"), "xmcoarse_pb": ("p", "coarse_logic_p")})
 
 CAPACITORS = {"xcstore_p": "storage", "xcstore_n": "storage"}
 for side in ("p", "n"):
@@ -94,6 +98,15 @@ def test_every_switch_on_a_trim_or_pump_node_has_the_low_threshold():
         assert devices[name][0].endswith("_lvt"), name
     for name in ("xmin_p", "xmtrim_pa", "xmlat_np", "xmkick_p_na"):
         assert not devices[name][0].endswith("_lvt"), name
+
+
+def test_trim_node_pmos_switches_are_long_on_sky130():
+    # At 1.62 V and 85 C with VTRIM at 1.05 V the top end leaves these gates 0.34 V beyond off,
+    # where a 0.35 um low-threshold PMOS leaks tens of pA per um.
+    _, devices = emitted("sky130")
+    for name, length in (("xmstore_pp", 0.5), ("xmstore_dpp", 0.5), ("xmstore_ppc", 0.5), ("xmstore_dppc", 0.5),
+                         ("xmtreset_pp", 0.7), ("xmtreset_dpp", 0.7)):
+        assert devices[name][2] == length, name
 
 
 def test_storage_capacitor_holds_the_trim_node_against_vtrim():

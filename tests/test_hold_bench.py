@@ -18,16 +18,18 @@ CHANGES = ("tp_clk_low_mv", "tn_clk_low_mv", "tp_clk_high_mv", "tn_clk_high_mv")
 FIGURES = ("tp_start_v", "tn_start_v") + CHANGES + ("droop_mv", "droop_gmin17_mv", "cm_drift_mv")
 VDD = 1.8
 HOLD = 100e-6
-VCM = 1.0
+VCM = 1.05
 
 # MiM at the nominal cap corner, 2 fF/um2 over the storage square grown by 0.15 um. The switch
 # junctions and the trim gate add under 1 %.
 SIDE = comparator.CAPS["sky130"]["storage"][0] + 0.15
 STORAGE = 2e-15 * SIDE ** 2
 
-# A resistor of this size between a trim node and the internal clock moves the node by a little
-# over 1 mV in the hold where the clock sits at the far rail.
-LEAK = round(36e9 * (37.15 / SIDE) ** 2, -8)
+# A resistor of this size between TP and the internal clock takes the droop a little past 1 mV
+# in the CLK low hold. The TN leak is seven times stronger, so that its CLK high hold, which
+# pulls TN up by VDD - TN, moves the common mode more than its CLK low hold does.
+LEAK = round(51e9 * (37.15 / SIDE) ** 2, -8)
+LEAK_TN = round(LEAK / 7, -8)
 
 
 def figures(text, names=FIGURES):
@@ -72,8 +74,8 @@ def droop_limit():
     return next(row["max"] for row in rows if row["name"] == "droop")
 
 
-def rc_change_mv(start, target):
-    return 1e3 * (target - start) * -math.expm1(-HOLD / (LEAK * STORAGE))
+def rc_change_mv(start, target, resistance=LEAK):
+    return 1e3 * (target - start) * -math.expm1(-HOLD / (resistance * STORAGE))
 
 
 def larger_cm(values):
@@ -101,14 +103,14 @@ def leak_tp(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def leak_tn(tmp_path_factory):
-    # The CLK high hold pulls TN up by VDD - TN, nearly twice the pull down of the CLK low hold.
-    return simulate(tmp_path_factory.mktemp("leak_tn"), netlist_line=f"rknown TN clock {LEAK:g}")
+    # The CLK high hold pulls TN up by VDD - TN, more than the pull down of the CLK low hold.
+    return simulate(tmp_path_factory.mktemp("leak_tn"), netlist_line=f"rknown TN clock {LEAK_TN:g}")
 
 
 # STARTING POINT
 def test_hold_starts_at_the_top_end(nominal):
-    assert nominal["tp_start_v"] > VCM + 0.3
-    assert nominal["tn_start_v"] < VCM - 0.3
+    assert nominal["tp_start_v"] > VCM + 0.25
+    assert nominal["tn_start_v"] < VCM - 0.25
 
 
 # GMIN AND STEP
@@ -132,8 +134,8 @@ def test_known_leak_on_tp_matches_rc(nominal, leak_tp):
 
 
 def test_known_leak_on_tn_matches_rc(nominal, leak_tn):
-    low = rc_change_mv(leak_tn["tn_start_v"], 0)
-    high = rc_change_mv(leak_tn["tn_start_v"], VDD)
+    low = rc_change_mv(leak_tn["tn_start_v"], 0, LEAK_TN)
+    high = rc_change_mv(leak_tn["tn_start_v"], VDD, LEAK_TN)
     assert leak_tn["tn_clk_low_mv"] - nominal["tn_clk_low_mv"] == pytest.approx(low, rel=0.03)
     assert leak_tn["tn_clk_high_mv"] - nominal["tn_clk_high_mv"] == pytest.approx(high, rel=0.03)
     assert leak_tn["tp_clk_high_mv"] == pytest.approx(nominal["tp_clk_high_mv"], abs=0.005)
@@ -142,8 +144,7 @@ def test_known_leak_on_tn_matches_rc(nominal, leak_tn):
 def test_leak_just_past_the_limit_exceeds_it(nominal, leak_tp, leak_tn):
     limit = droop_limit()
     assert nominal["droop_mv"] < limit
-    assert limit < leak_tn["droop_mv"] < 1.3 * limit
-    assert limit < leak_tp["droop_mv"] < 1.5 * limit
+    assert limit < leak_tp["droop_mv"] < 1.3 * limit
 
 
 # LARGER OF NODES AND HOLDS

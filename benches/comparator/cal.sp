@@ -1,8 +1,8 @@
 Comparator offset calibration: power-up, memory, trim range, pump steps, calibration cases, decision time and energy
 .param vdd=1.8
 .param vcm=1.0
-.param vcm_low=0.9
-.param vcm_high=1.1
+.param vcm_low=0.95
+.param vcm_high=1.05
 .param dvcm=15m
 .param dtcm=10m
 .param tp_start=0
@@ -36,11 +36,9 @@ vfast FASTSET 0 dc 0
 * 50 ps filter, so each step becomes a smooth settling, complete in 1 ns.
 rcm CMSET CM 50
 ccm CM 0 1p
-* VTRIM carries 100 pF of decoupling at the pin, as the design requires. The storage
-* capacitors return to it, and the pumps' precharge at each evaluation edge draws charge from
-* it; with 10 pF a programmed offset near an end settled 7 mV short in a mismatch sample.
-rtrim TRIMSET TRIM 0.5
-ctrim TRIM 0 100p
+* VTRIM is driven as the pin table states a reference drives it, through 1 kOhm and with no
+* capacitance beyond the block's own.
+rtrim TRIMSET TRIM 1k
 rinp SETP INP 50
 rinn SETN INN 50
 cinp INP CM 1p

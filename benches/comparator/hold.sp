@@ -1,6 +1,8 @@
 Comparator trim hold: droop of TP and TN over 100 us with the pumps idle
 .param vdd=1.8
-.param vcm=1.0
+* VCM and VTRIM at the top of the common-mode range, where the top end of the trim stands
+* closest to VDD and the storage switches' PMOS are least far beyond off.
+.param vcm=1.05
 * Input during the drive. OUTP stays low, so every coarse step raises TP and lowers TN.
 .param drive_input=-0.2
 .param control_level={vdd}
@@ -14,7 +16,8 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 vclockdrive CLOCKDRIVE 0 {vdd}
 vcm CM 0 {vcm}
-vtrim TRIM 0 {vcm}
+vtrim TRIMSET 0 {vcm}
+rtrim TRIMSET TRIM 1k
 vinp INP CM dc {drive_input}
 vinn INN CM dc 0
 

@@ -21,15 +21,18 @@ SIZES = {
         "reset": (0.42, 0.15),
         "buffer_n": (0.42, 0.15), "buffer_p": (0.42, 0.15),
         "nor_n": (0.42, 0.15), "nor_p": (0.42, 0.15),
+        # The PMOS on a trim node are long, and the coarse one is drawn in 4 um fingers, whose
+        # model bin leaks a third as much, so the top end holds at 1.62 V and 85 C.
         "store_fine_n": (0.42, 0.3), "store_fine_dummy_n": (0.42, 0.15),
-        "store_fine_p": (0.84, 0.35), "store_fine_dummy_p": (0.42, 0.35),
+        "store_fine_p": (0.84, 0.5), "store_fine_dummy_p": (0.42, 0.5),
         "store_coarse_n": (2.0, 0.15), "store_coarse_dummy_n": (1.0, 0.15),
-        "store_coarse_p": (4.0, 0.35), "store_coarse_dummy_p": (2.0, 0.35),
+        "store_coarse_p": (8.0, 0.5), "store_coarse_dummy_p": (4.0, 0.5),
         "charge_fine_n": (0.42, 0.15), "charge_fine_p": (0.42, 0.35),
         "charge_coarse_n": (1.0, 0.15), "charge_coarse_p": (6.0, 0.35),
         "trim_reset_n": (0.84, 0.15), "trim_reset_dummy_n": (0.42, 0.15),
-        "trim_reset_p": (0.84, 0.35), "trim_reset_dummy_p": (0.42, 0.35),
+        "trim_reset_p": (1.68, 0.7), "trim_reset_dummy_p": (0.84, 0.7),
         "logic_n": (0.42, 0.15), "logic_p": (0.42, 0.15),
+        "coarse_logic_n": (1.26, 0.15), "coarse_logic_p": (1.26, 0.15),
         "kick_n": (0.84, 0.15), "kick_p": (1.26, 0.15),
     },
     "sg13g2": {
@@ -51,6 +54,7 @@ SIZES = {
         "trim_reset_n": (0.84, 0.13), "trim_reset_dummy_n": (0.42, 0.13),
         "trim_reset_p": (0.84, 0.13), "trim_reset_dummy_p": (0.42, 0.13),
         "logic_n": (0.42, 0.13), "logic_p": (0.42, 0.13),
+        "coarse_logic_n": (1.26, 0.13), "coarse_logic_p": (1.26, 0.13),
         "kick_n": (0.84, 0.13), "kick_p": (1.26, 0.13),
     },
 }
@@ -72,7 +76,7 @@ CAPS = {
     "sky130": {
         "storage": (39.0, 39.0),
         "kick_fine": (1.0, 1.0),
-        "kick_coarse": (7.2, 7.2),
+        "kick_coarse": (6.4, 6.4),
         "hold_coarse": (12.8, 12.8),
     },
     "sg13g2": {
@@ -228,7 +232,7 @@ def build(kit):
     # PUMPS
     # Each trim node has a fine and a coarse pump node, charged to VTRIM and then kicked up
     # or down by its capacitors before it shares its charge with the trim node. The kick on
-    # the coarse pump is a fifth of the supply, which sets the ends of the trim range; the
+    # the coarse pump is a sixth of the supply, which sets the ends of the trim range; the
     # fine pump's kick is larger, so its steps stay nearly equal across the range.
     for side in ("p", "n"):
         node = "T" + side.upper()
@@ -279,12 +283,15 @@ def build(kit):
     inverter("mdelay1", "logic_n", "logic_p", "pulse_b", "pulse")
     inverter("mdelay2", "logic_n", "logic_p", "pulse_late", "pulse_b")
     nand("mstore", "logic_n", "logic_p", "store_b", "pulse", "pulse_late", "logic_store_mid")
-    inverter("mstoreinv", "logic_n", "logic_p", "store", "store_b")
-    nmos("mcoarse_na", "logic_n", "store_coarse_b", "store", "logic_coarse_mid")
-    nmos("mcoarse_nb", "logic_n", "logic_coarse_mid", "FAST", "VSS")
-    pmos("mcoarse_pa", "logic_p", "store_coarse_b", "store", "VDD")
-    pmos("mcoarse_pb", "logic_p", "store_coarse_b", "FAST", "VDD")
-    inverter("mcoarseinv", "logic_n", "logic_p", "store_coarse", "store_coarse_b")
+    # The coarse storage switches load store_coarse and store_coarse_b with tens of fF of gate.
+    # Driven by minimum gates, a trial with 12 um switches reached only half the top end at
+    # 1.62 V, so these gates are three times the logic's width.
+    inverter("mstoreinv", "coarse_logic_n", "coarse_logic_p", "store", "store_b")
+    nmos("mcoarse_na", "coarse_logic_n", "store_coarse_b", "store", "logic_coarse_mid")
+    nmos("mcoarse_nb", "coarse_logic_n", "logic_coarse_mid", "FAST", "VSS")
+    pmos("mcoarse_pa", "coarse_logic_p", "store_coarse_b", "store", "VDD")
+    pmos("mcoarse_pb", "coarse_logic_p", "store_coarse_b", "FAST", "VDD")
+    inverter("mcoarseinv", "coarse_logic_n", "coarse_logic_p", "store_coarse", "store_coarse_b")
     nor("mcharge", "logic_n", "logic_p", "charge", "pulse", "pulse_late", "logic_charge_mid")
     inverter("mchargeinv", "logic_n", "logic_p", "charge_b", "charge")
 

@@ -39,3 +39,13 @@ not run separately.
 | tests | pytest files, with test configurations in tests/cases and fault patches in tests/faults |
 
 `make gds` writes the layouts to `build/gds/KIT/`; GDS files are never committed.
+
+## Devices
+
+The SKY130 comparator uses the kit's core devices `nfet_01v8` and `pfet_01v8`, and the
+low-threshold `nfet_01v8_lvt` and `pfet_01v8_lvt` for every switch on a trim or pump node. Those
+switches pass levels near VTRIM (0.9 to 1.0 V), where a standard-threshold transmission gate at
+1.62 V and -40 C barely conducts. The low-threshold PMOS that face a trim node are drawn 0.5 to
+0.7 um long, so they stay shut in hold at 1.62 V and 85 C with the trim at its top end. Their
+leakage is tabled in `doc/comparator_sky130.rst`.
+
