@@ -55,6 +55,20 @@ Each landing records the wall time of ``.ci/run`` per configuration, faults incl
      - pytest about 8 for the cal bench alone (eight simulations, three at a time); the whole of
        ``.ci/run`` on the landing commit, on 8 cores and under ``taskset -c 0,1``, is in the
        landing note
+   * - SKY130 comparator without the tail's memory (commits 90dd5c3 and a82f586)
+     - 8 cores and 2 cores (``taskset -c 0,1``)
+     - the whole of ``.ci/run`` on fresh clones with an empty HOME
+     - 33.0 on 8 cores (a82f586); 86.1 on 2 cores (90dd5c3: pytest 8.8, spec 66.0, faults 10.9)
+   * - trim held at 1.62 V, VTRIM through 1 kOhm (this landing)
+     - 8 cores
+     - comparator_sky130: drc, lvs, pex, 43 runs of bench cal, 43 runs of bench hold and 41 runs
+       of it at 1.62 V (the low-supply rows), three faults; ``signoff run`` on the working tree
+       before commit 45129cf, with pytest beside it for its first 8 minutes: spec 22.8, faults 7.1
+     - pytest 8.4 beside that run (eight cal-bench and four hold-bench simulations)
+   * - trim held at 1.62 V, VTRIM through 1 kOhm (commit 45129cf)
+     - 6 cores (``taskset -c 2-7``) and 2 cores (``taskset -c 0,1``), side by side
+     - the whole of ``.ci/run`` on fresh clones with an empty HOME
+     - CI6MIN on 6 cores; CI2MIN on 2 cores (CI2PARTS)
 
 Each cal run simulates about 990 clock cycles with tight tolerances (``trtol=1``,
 ``reltol=3e-4``), which the trip point needs at a 100 ps print step. The 40 mismatch samples of

@@ -38,8 +38,10 @@ Pins
 Calibration
 -----------
 
-RST is held for at least 500 ns at power-up. The reset gate's time constant into 3 pF is about
-60 ns at tt, so 500 ns is more than five time constants at ss_cold. With the wanted input held,
+RST is held for at least 1 us at power-up. The reset gate's time constant into 3 pF is about
+100 ns at ss_cold with VTRIM at 0.95 V (about 30 uS, from a DC run of 1 um devices at 10 mV),
+so 1 us is ten time constants; bench ``cal`` holds RST for 500 ns, and its power-up case reads
+0.12 mV at ss_cold. With the wanted input held,
 CAL is then high for 64 cycles with FAST high for the first 16. OUTP high moves TP down and TN
 up, so the loop stops where the trip point equals the held input (0 V to cancel the offset, or a
 programmed offset). A refresh is 8 fine cycles.
@@ -76,9 +78,11 @@ intermediate design (trim stacks of 0.42/0.4, hand runs of sample 5); with 30 pF
 settled within 0.2 mV. That landing asked for 100 pF at the pin. A reusing chip drives VTRIM from
 a reference with some output resistance and cannot be asked for that much capacitance, so bench
 ``cal`` and bench ``hold`` now drive VTRIM through 1 kOhm with nothing at the pin beyond the
-block's own wiring and devices. The storage capacitors hold the trim nodes to VTRIM, and the
-precharge that the tail switch and the pumps draw settles within the reset phase (see Hold over
-the supply range for the figures).
+block's own wiring and devices. With that source the landing before read residuals of 0.66,
+1.49 and 0.74 mV at tt, ss_cold and ff_hot, against 0.87, 0.88 and 0.85 mV with 100 pF
+(``signoff sim`` of bench ``cal`` at the corners on its extracted netlist). The ss_cold figure
+is the programmed offset 2 mV inside the top end, which issue 14 takes up. The Monte Carlo
+residual miss of this landing comes from this change (Figures).
 
 Each trim device is two 0.42/0.3 gates in series, which lowers the trim gain by about a
 quarter from the single 0.42/0.5 device of an earlier landing. A single gate of the same gain
@@ -407,9 +411,11 @@ Figures
 -------
 
 From ``signoff run signoff/comparator_sky130.toml`` on the working tree of this landing, before
-its commit, 2026-12-23, on the extracted netlist (SIGNOFF OPEN: the Monte Carlo fine step and
-memory are open in ``signoff/pending``, with the rows not built yet). The hold figures are at
-85 C.
+commit 45129cf, 2026-12-23, on the extracted netlist (SIGNOFF FAIL only for the row
+``storage_switch_min_l`` that it asked to remove from ``signoff/pending``, which is gone now; the
+misses of the Monte Carlo residual, fine step and memory are open in ``signoff/pending``, with
+the rows not built yet). VTRIM is driven through 1 kOhm with no capacitor at the pin. The hold
+figures are at 85 C with VCM and VTRIM at 1.05 V, and the low-supply droop at ff, 85 C, 1.62 V.
 
 .. list-table::
    :header-rows: 1
@@ -420,74 +426,87 @@ memory are open in ``signoff/pending``, with the rows not built yet). The hold f
      - ff_hot
      - tt, 40 samples
    * - cal.residual_mv
-     - 0.87
-     - 0.88
-     - 0.85
-     - 0.41 to 1.38
+     - 0.45
+     - 1.43
+     - 0.34
+     - 0.26 to 2.04
    * - cal.settle_cycles
      - 6
      - 9
-     - 5
-     - 6 to 11
+     - 6
+     - 6 to 12
    * - cal.span_mv
-     - 50.6
-     - 43.4
-     - 53.9
-     - 44.3 to 57.2
+     - 44.7
+     - 40.4
+     - 45.8
+     - 38.8 to 48.2
    * - cal.step_mv
-     - 0.33
-     - 0.29
-     - 0.35
-     - 0.30 to 0.50
+     - 0.36
+     - 0.25
+     - 0.39
+     - 0.29 to 0.52
    * - cal.step_ratio
-     - 23.2
-     - 17.1
-     - 23.2
-     - 22.0 to 33.2
+     - 20.5
+     - 20.6
+     - 18.9
+     - 19.1 to 32.9
    * - cal.tdec_ns
-     - 1.56
-     - 2.77
+     - 1.55
+     - 2.78
      - 1.08
-     - 1.49 to 1.61
+     - 1.50 to 1.62
    * - cal.energy_fj
      - 238.1
-     - 188.9
-     - 293.2
-     - 236.4 to 240.4
+     - 188.7
+     - 295.2
+     - 236.6 to 241.7
    * - cal.memory_mv
      - 0.008
-     - 0.039
+     - 0.008
      - 0.023
-     - 0.008 to 0.289
+     - 0.008 to 0.273
    * - hold.droop_mv
-     - 0.255
-     - 0.255
-     - 0.278
-     - 0.251 to 0.260
+     - 0.211
+     - 0.194
+     - 0.236
+     - 0.211
+   * - hold.droop_mv at 1.62 V (ff only)
+     -
+     -
+     - 0.466
+     - 0.425 to 0.621 at ff
    * - native offset (mV, information)
      - -0.71
-     - -0.48
+     - -0.45
      - -0.60
-     - -23.1 to 23.6
+     - -20.6 to 25.1
 
-The common-mode drift in hold is -0.24 mV per 100 us at tt (2.4 V/s), so with dTCM = 10 mV
-T_full is about 4 ms at 85 C. The block measures 6985 um2, most of it the two 39 um storage
+The common-mode drift in hold is -0.21 mV per 100 us at tt and -0.35 mV at ff and 1.62 V with
+VCM at 1.05 V (3.5 V/s), so with dTCM = 10 mV T_full is about 2.9 ms at 85 C. The block measures 8955 um2, most of it the two 39 um storage
 capacitors.
 
-The step ratio is met in every sample. Two Monte Carlo rows are not. The fine step reads 0.504 mV
-in sample 17 (0.278 mV up), which is the deck's reading noise on one step (see Memory). The
-memory exceeds 0.1 mV in 7 of 40 samples and reaches 0.289 mV in sample 20. The tail switch
-removed the tail's share. At ``reltol=1e-4`` samples 5, 16 and 17 read a memory of 0.008 mV and
-a fine step of at most 0.361 mV, and sample 20 a memory of 0.102 mV (see Memory), so both misses
+The residual at ss_cold, 1.43 mV, is the programmed offset 2 mV inside the top end, which issue
+14 takes up. Three Monte Carlo rows are not met. Sample 36, whose native offset of 25.1 mV is
+the largest of the 40, reads 2.04 mV after VCM and VTRIM move up by 15 mV and 1.46 mV after a
+refresh from -10 mV. Its deck with dVCM = 10 mV read 1.79 mV, and with 100 pF at the pin and
+0.5 Ohm 1.16 mV (1.01 mV after the move up, 0.16 mV after the refresh; ngspice runs of copies
+of that sample's deck under signoff's init). So the cause is the VTRIM drive. The likely mechanism,
+not yet shown on a waveform, is that the precharge drawn by the pumps and the tail switch moves
+VTRIM while the core decides, and a trim far from mid-range turns that into offset (design review
+D1). Decoupling VTRIM inside the block, for
+example with a MOS capacitor to VSS under the storage plates, is the next step. The fine step reads 0.520 mV in sample 12 (0.261 mV
+down), and the memory exceeds 0.1 mV in 9 of 40 samples, up to 0.273 mV in sample 13. At
+``reltol=1e-4`` samples 5, 16 and 17 of the landing before read a memory of 0.008 mV and a fine
+step of at most 0.361 mV, and sample 20 a memory of 0.102 mV (see Memory), so these two misses
 are mostly the deck's reading noise, and the rows wait for a deck accurate enough to judge them
 within the CI budget (issue 15). Resetting the middle nodes to VTRIM took sample 20 to 0.070 mV
-at a cost the energy row cannot pay; a PMOS to VDD on each, which the previous landing tried,
-cost 8.5 fJ at ff_hot.
+at a cost the energy row cannot pay; a PMOS to VDD on each, which an earlier landing tried, cost
+8.5 fJ at ff_hot.
 
-The fault ``storage_cap_quarter`` is caught by the fine step (1.02 to 1.29 mV), and
-``input_w_half`` by the residual (15.9 to 30.0 mV), because its native offset lies beyond the
-clamped range. ``storage_switch_min_l`` moves the droop at ff_hot from 0.278 to 0.282 mV, because
-the storage switches are held deep off, and stays listed.
+The fault ``storage_cap_quarter`` is caught by the fine step (0.96 to 1.32 mV), and
+``input_w_half`` by the residual (19.9 to 32.1 mV), because its native offset lies beyond the
+clamped range. ``storage_switch_min_l`` sets every storage switch at the kit's minimum length
+and is caught by the low-supply droop, 4.75 mV against 1 mV.
 
 The review's random fault draw left four single-device edits uncaught. Run again with benches
 cal and hold on this landing's schematic at tt (``signoff sim`` with the edited netlist), each

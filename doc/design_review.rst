@@ -112,7 +112,7 @@ The run that shows each is named here. C2 waits for the trim store.
      - VTRIM tied to the input's common-mode reference, a stated calibration range and a
        stated move of +-dVCM after calibration. The storage capacitors return to VTRIM, so the
        stored trim follows the common mode
-     - bench ``cal`` calibrates at 0.9 and 1.1 V at the three corners, and bisects at +-dVCM
+     - bench ``cal`` calibrates at 0.95 and 1.05 V at the three corners, and bisects at +-dVCM
        (15 mV) after a calibration at 1.0 V at the corners and in every sample; the errors are
        inside ``cal.residual_mv``
    * - C4
