@@ -493,8 +493,9 @@ refresh from -10 mV. Its deck with dVCM = 10 mV read 1.79 mV, and with 100 pF at
 of that sample's deck under signoff's init). So the cause is the VTRIM drive. The likely mechanism,
 not yet shown on a waveform, is that the precharge drawn by the pumps and the tail switch moves
 VTRIM while the core decides, and a trim far from mid-range turns that into offset (design review
-D1). Decoupling VTRIM inside the block, for
-example with a MOS capacitor to VSS under the storage plates, is the next step. The fine step reads 0.520 mV in sample 12 (0.261 mV
+D1). With 1 kOhm and an ideal 20 pF at the pin
+it read 1.26 mV. About 20 pF of decoupling inside the block, a MOS capacitor to VSS under the
+storage plates (about 2400 um2 of thin-oxide gate), is the next step. The fine step reads 0.520 mV in sample 12 (0.261 mV
 down), and the memory exceeds 0.1 mV in 9 of 40 samples, up to 0.273 mV in sample 13. At
 ``reltol=1e-4`` samples 5, 16 and 17 of the landing before read a memory of 0.008 mV and a fine
 step of at most 0.361 mV, and sample 20 a memory of 0.102 mV (see Memory), so these two misses
