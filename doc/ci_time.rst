@@ -66,9 +66,11 @@ Each landing records the wall time of ``.ci/run`` per configuration, faults incl
        before commit 45129cf, with pytest beside it for its first 8 minutes: spec 22.8, faults 7.1
      - pytest 8.4 beside that run (eight cal-bench and four hold-bench simulations)
    * - trim held at 1.62 V, VTRIM through 1 kOhm (commit 45129cf)
-     - 6 cores (``taskset -c 2-7``) and 2 cores (``taskset -c 0,1``), side by side
-     - the whole of ``.ci/run`` on fresh clones with an empty HOME
-     - CI6MIN on 6 cores; CI2MIN on 2 cores (CI2PARTS)
+     - 6 cores (``taskset -c 2-7``), beside a 2-core run of the same commit
+     - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 6.5, spec 24.9,
+       faults 7.1 (its verdict failed on two pending keys that the lock refuses, renamed or
+       dropped in the next commit, which changes no simulation)
+     - 38 on 6 cores; the 2-core figure of the landing commit is in the landing note
 
 Each cal run simulates about 990 clock cycles with tight tolerances (``trtol=1``,
 ``reltol=3e-4``), which the trip point needs at a 100 ps print step. The 40 mismatch samples of
