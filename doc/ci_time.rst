@@ -70,7 +70,17 @@ Each landing records the wall time of ``.ci/run`` per configuration, faults incl
      - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 6.5, spec 24.9,
        faults 7.1 (its verdict failed on two pending keys that the lock refuses, renamed or
        dropped in the next commit, which changes no simulation)
-     - 38 on 6 cores; the 2-core figure of the landing commit is in the landing note
+     - 38 on 6 cores
+   * - trim held at 1.62 V, VTRIM through 1 kOhm (commit 45129cf)
+     - 2 cores (``taskset -c 0,1``), beside the 6-core run above
+     - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 8.6, spec 74.6,
+       faults 11.2 (the same two pending keys failed its verdict)
+     - 94: over the 60 minutes of the plan and within the 100 of the budget table
+   * - trim held at 1.62 V, VTRIM through 1 kOhm (commit beb920b)
+     - 6 cores (``taskset -c 2-7``)
+     - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 6.9, spec 25.4,
+       faults 7.1
+     - 39
 
 Each cal run simulates about 990 clock cycles with tight tolerances (``trtol=1``,
 ``reltol=3e-4``), which the trip point needs at a 100 ps print step. The 40 mismatch samples of

@@ -32,8 +32,8 @@ Pins
      - TP and TN to VTRIM
    * - VTRIM
      - mid-trim reference, tied to the input's common-mode reference and driven through at
-       most 1 kOhm, with no decoupling at the pin; it also precharges the tail in every reset
-       phase
+       most 500 Ohm, with no decoupling at the pin; the block holds 25 pF of its own to VSS,
+       and VTRIM also precharges the tail in every reset phase
 
 Calibration
 -----------
@@ -81,8 +81,61 @@ a reference with some output resistance and cannot be asked for that much capaci
 block's own wiring and devices. With that source the landing before read residuals of 0.66,
 1.49 and 0.74 mV at tt, ss_cold and ff_hot, against 0.87, 0.88 and 0.85 mV with 100 pF
 (``signoff sim`` of bench ``cal`` at the corners on its extracted netlist). The ss_cold figure
-is the programmed offset 2 mV inside the top end, which issue 14 takes up. The Monte Carlo
-residual miss of this landing comes from this change (Figures).
+is the programmed offset 2 mV inside the top end, which issue 14 takes up.
+
+That source left one Monte Carlo sample of the landing before over the residual row. Its sample 36,
+whose native offset of 25.1 mV was the largest of the 40, read 2.04 mV after VCM and VTRIM moved up by 15 mV. The
+tail switch and the pumps' precharge draw charge from VTRIM on every clock edge, about 27 fC
+per cycle with CAL low (``charge_trim`` of bench ``cal``, 0.44 pC over 16 cycles at tt), or
+2.7 uA at 100 MHz. The block now holds VTRIM with its own capacitor, four NMOS gates of
+97/8.5 um (3298 um2) from VTRIM to VSS under the storage plates. An AC run of one such gate at
+1 MHz gives 7.5 to 7.7 fF per um2 with the gate at 0.95 to 1.05 V, at tt, at ss and -40 C and at
+ff and 85 C alike, so the capacitor is 25 pF; the 4.1 nm oxide alone would give 8.4 fF per um2
+and 28 pF. The trials below used 92 gates of 9.0/4.0 um (3312 um2). That drawing made a cal run
+54 % slower than the same netlist with an ideal 25 pF in their place (41 s against 27 s for the
+power-up case of one sample), which the two-core CI budget cannot pay, so the drawn capacitor has
+four wide gates instead. The capacitor alone did not bring sample 36 within the row, but a
+lower source resistance did. Its deck read, with the 92 devices added to the extracted netlist
+of the landing before
+(ngspice runs of copies of the sample's deck under signoff's init):
+
+.. list-table::
+   :header-rows: 1
+
+   * - VTRIM source
+     - capacitor in the block
+     - residual_mv
+     - worst case
+   * - 1 kOhm
+     - none
+     - 2.04
+     - after the move up
+   * - 1 kOhm
+     - 25 pF
+     - 1.51
+     - after the move up
+   * - 1 kOhm
+     - 50 pF
+     - 2.01
+     - after either move
+   * - 500 Ohm
+     - 25 pF
+     - 1.24
+     - after the move up
+   * - 250 Ohm
+     - 25 pF
+     - 1.21
+     - after the move up
+   * - 0.5 Ohm and 100 pF at the pin
+     - none
+     - 1.16
+     - another case (1.01 after the move up)
+
+We have not shown on a waveform why the doubled capacitor did worse. The figure flattens below
+500 Ohm, so the pin table asks for at most 500 Ohm and the benches drive VTRIM through that. A
+reference tied to the input's common mode is normally a buffer whose output resistance at low
+frequency is far below that, and from a few MHz up the block's 25 pF takes over (64 Ohm at
+100 MHz).
 
 Each trim device is two 0.42/0.3 gates in series, which lowers the trim gain by about a
 quarter from the single 0.42/0.5 device of an earlier landing. A single gate of the same gain
@@ -172,14 +225,16 @@ switches.sp``, ff, 85 C, 1.62 V, VTRIM 1.05 V, top end 1.276 V and bottom end 0.
      - 6.73
      - 0.054
 
-The 6.73 pA take 0.22 mV in 100 us from 3.0 pF. Bench ``hold`` at the same point reads 0.466 mV
+The 6.73 pA take 0.22 mV in 100 us from 3.0 pF. Bench ``hold`` at the same point read 0.466 mV (commit 45129cf)
 on TP at the top end and 0.230 mV on TN at the bottom end; the difference, 0.236 mV, is the
 PMOS channels, and the 0.23 mV common to both nodes is junction leakage.
 
 Bench ``hold`` at 85 C at each corner, every supply of the range and both ends of the
 common-mode range, the trim at the top end on TP and the bottom end on TN, VTRIM through
-1 kOhm (``signoff sim signoff/comparator_sky130.toml hold --corner C --at temp=85
---at vdd=1.62,1.8,1.95 --at vcm=0.95,1.05`` on this landing's extracted netlist), droop in mV:
+500 Ohm (``signoff sim signoff/comparator_sky130.toml hold --corner C --at temp=85
+--at vdd=1.62,1.8,1.95 --at vcm=0.95,1.05 --samples 0`` on the extracted netlist of the
+92-gate drawing),
+droop in mV:
 
 .. list-table::
    :header-rows: 1
@@ -196,32 +251,33 @@ common-mode range, the trim at the top end on TP and the bottom end on TN, VTRIM
      - 0.210
    * - tt
      - 1.05 V
-     - 0.245
+     - 0.253
      - 0.211
      - 0.210
    * - ss
      - 0.95 V
      - 0.189
-     - 0.194
+     - 0.189
      - 0.189
    * - ss
      - 1.05 V
-     - 0.194
+     - 0.195
      - 0.189
      - 0.189
    * - ff
      - 0.95 V
-     - 0.252
+     - 0.256
      - 0.236
-     - 0.236
+     - 0.235
    * - ff
      - 1.05 V
-     - 0.466
-     - 0.239
+     - 0.525
+     - 0.240
      - 0.236
 
 The worst point, ff at 1.62 V with VCM at 1.05 V, is the project's own rows droop_low_supply and
-droop_low_supply_mc in ``signoff/comparator_sky130.toml``.
+droop_low_supply_mc in ``signoff/comparator_sky130.toml``. It read 0.466 mV on the extracted netlist of
+commit 45129cf, without the VTRIM capacitor and with 1 kOhm; we have not examined what raised it.
 
 Memory
 ------
@@ -263,7 +319,7 @@ calibrated trip point to about +-0.05 mV. The full deck took 215 s at ``reltol=3
 at ``reltol=1e-4`` for that sample (the same kind of run, timed side by side on 8 cores), and the two-core CI budget cannot pay 40 % more, so the
 deck keeps ``reltol=3e-4`` and its figures carry that noise (issue 15 weighs the cost).
 
-The worst Monte Carlo readings of this landing are mostly that noise. We ran the cal deck of
+The worst Monte Carlo readings of the hold repair's landing were mostly that noise. We ran the cal deck of
 samples 5, 16, 17 and 20 at tt on the extracted netlist, once at ``reltol=3e-4`` and once at
 ``reltol=1e-4`` (copies of the deck that ``signoff sim signoff/comparator_sky130.toml cal
 --corner tt`` writes, with the sample's seed, run by ngspice under signoff's init).
@@ -349,6 +405,8 @@ Sizes
      - 0.84/0.15, 1.68/0.7
    * - kick drivers (N, P)
      - 0.84/0.15, 1.26/0.15
+   * - VTRIM capacitor, gate on VTRIM, channel on VSS
+     - 97/8.5, 4 gates
 
 .. list-table::
    :header-rows: 1
@@ -381,6 +439,14 @@ join the core's tracks to the pump row's, and risers on met3 join the pump row t
 plates, a via3 and met4 reaching each top plate. The MiM capacitors come from
 ``rotrim/prim/mim.py``.
 
+The VTRIM capacitor (``rotrim/prim/decap.py``) lies under the storage plates, whose bottom
+plates are VTRIM, and fills their height, so it adds no area. Each of its four rows is one gate
+of 97 um by 8.5 um between two source and drain bands, and the rows come in pairs about a
+substrate tap strip, because a first drawing with taps only beyond the rows failed LU.2
+(n-diffusion more than 15 um from a p-tap). Each gate is contacted at both ends, beside the
+plates and outside the met2 keep-out, by a column that rises to a met3 bar joined to the bottom
+plate, and the band and tap strips reach the VSS risers at the block's edges. Nothing else lies under a plate, and neither of the capacitor's nets switches.
+
 The tail's switch to VTRIM sits in the tail band under the clock buffer, where the inverse
 clock comes straight down to its gate, and VTRIM reaches the core's lowest channel on a met3
 link outside the core. Five findings on the extracted netlist set the layout:
@@ -410,12 +476,15 @@ link outside the core. Five findings on the extracted netlist set the layout:
 Figures
 -------
 
-From ``signoff run signoff/comparator_sky130.toml`` on the working tree of this landing, before
-commit 45129cf, 2026-12-23, on the extracted netlist (SIGNOFF FAIL only for the row
-``storage_switch_min_l`` that it asked to remove from ``signoff/pending``, which is gone now; the
-misses of the Monte Carlo residual, fine step and memory are open in ``signoff/pending``, with
-the rows not built yet). VTRIM is driven through 1 kOhm with no capacitor at the pin. The hold
-figures are at 85 C with VCM and VTRIM at 1.05 V, and the low-supply droop at ff, 85 C, 1.62 V.
+From ``signoff run signoff/comparator_sky130.toml`` on a working tree of this landing with the
+VTRIM capacitor drawn as 92 gates of 9.0/4.0 um, 2026-12-23, on the extracted netlist. The
+four-gate drawing has not been through a full run yet. VTRIM is driven through 500 Ohm with no
+capacitor at the pin. The hold figures are at 85 C with VCM and VTRIM at 1.05 V, and the
+low-supply droop at ff, 85 C, 1.62 V. The run's spec check missed the Monte Carlo residual and
+fine step, both open in ``signoff/pending`` with the rows not built yet, and it found the memory
+row met over the 40 samples, so that pending row is gone. Its fault check could not build the
+quartered-capacitor copy, whose plates were shorter than the VTRIM capacitor; the capacitor now
+rises above short plates, and the faults were run again on their own (below).
 
 .. list-table::
    :header-rows: 1
@@ -426,83 +495,86 @@ figures are at 85 C with VCM and VTRIM at 1.05 V, and the low-supply droop at ff
      - ff_hot
      - tt, 40 samples
    * - cal.residual_mv
-     - 0.45
-     - 1.43
-     - 0.34
-     - 0.26 to 2.04
+     - 0.87
+     - 0.38
+     - 0.76
+     - 0.35 to 4.18
    * - cal.settle_cycles
      - 6
      - 9
      - 6
-     - 6 to 12
+     - 6 to 15
    * - cal.span_mv
-     - 44.7
-     - 40.4
-     - 45.8
-     - 38.8 to 48.2
+     - 46.0
+     - 41.0
+     - 48.0
+     - 37.9 to 56.1
    * - cal.step_mv
      - 0.36
-     - 0.25
+     - 0.30
      - 0.39
-     - 0.29 to 0.52
+     - 0.29 to 0.51
    * - cal.step_ratio
+     - 20.7
      - 20.5
-     - 20.6
-     - 18.9
-     - 19.1 to 32.9
+     - 19.1
+     - 19.2 to 34.4
    * - cal.tdec_ns
      - 1.55
-     - 2.78
+     - 2.77
      - 1.08
-     - 1.50 to 1.62
+     - 1.52 to 1.67
    * - cal.energy_fj
-     - 238.1
-     - 188.7
-     - 295.2
-     - 236.6 to 241.7
+     - 238.2
+     - 188.6
+     - 295.4
+     - 234.7 to 240.6
    * - cal.memory_mv
      - 0.008
      - 0.008
-     - 0.023
-     - 0.008 to 0.273
+     - 0.008
+     - 0.008 to 0.086
    * - hold.droop_mv
      - 0.211
-     - 0.194
+     - 0.195
      - 0.236
      - 0.211
    * - hold.droop_mv at 1.62 V (ff only)
      -
      -
-     - 0.466
-     - 0.425 to 0.621 at ff
+     - 0.525
+     - 0.429 to 0.610 at ff
    * - native offset (mV, information)
      - -0.71
      - -0.45
      - -0.60
-     - -20.6 to 25.1
+     - -35.6 to 17.3
+
+The decap devices come first in the extracted netlist, so every Monte Carlo sample is a new
+draw against the landing before. The memory over the 40 samples fell from up to 0.273 mV there
+to 0.086 mV here, and the ss_cold residual, the programmed offset 2 mV inside the top end, from
+1.43 to 0.38 mV. We have not separated how much of either is the capacitor and how much the new
+draw.
+
+The block measures 8955 um2, most of it the two 39 um storage capacitors. The specification's
+stretch row for area (2500 um2) gates nothing, so its bound stands as a goal in
+``signoff/comparator_sky130.toml`` and the miss is open in ``signoff/pending``.
 
 The common-mode drift in hold is -0.21 mV per 100 us at tt and -0.35 mV at ff and 1.62 V with
-VCM at 1.05 V (3.5 V/s), so with dTCM = 10 mV T_full is about 2.9 ms at 85 C. The block measures 8955 um2, most of it the two 39 um storage
-capacitors.
+VCM at 1.05 V (3.5 V/s, the landing before), so with dTCM = 10 mV T_full is about 2.9 ms at
+85 C.
 
-The residual at ss_cold, 1.43 mV, is the programmed offset 2 mV inside the top end, which issue
-14 takes up. Three Monte Carlo rows are not met. Sample 36, whose native offset of 25.1 mV is
-the largest of the 40, reads 2.04 mV after VCM and VTRIM move up by 15 mV and 1.46 mV after a
-refresh from -10 mV. Its deck with dVCM = 10 mV read 1.79 mV, and with 100 pF at the pin and
-0.5 Ohm 1.16 mV (1.01 mV after the move up, 0.16 mV after the refresh; ngspice runs of copies
-of that sample's deck under signoff's init). So the cause is the VTRIM drive. The likely mechanism,
-not yet shown on a waveform, is that the precharge drawn by the pumps and the tail switch moves
-VTRIM while the core decides, and a trim far from mid-range turns that into offset (design review
-D1). With 1 kOhm and an ideal 20 pF at the pin
-it read 1.26 mV. About 20 pF of decoupling inside the block, a MOS capacitor to VSS under the
-storage plates (about 2400 um2 of thin-oxide gate), is the next step. The fine step reads 0.520 mV in sample 12 (0.261 mV
-down), and the memory exceeds 0.1 mV in 9 of 40 samples, up to 0.273 mV in sample 13. At
-``reltol=1e-4`` samples 5, 16 and 17 of the landing before read a memory of 0.008 mV and a fine
-step of at most 0.361 mV, and sample 20 a memory of 0.102 mV (see Memory), so these two misses
-are mostly the deck's reading noise, and the rows wait for a deck accurate enough to judge them
-within the CI budget (issue 15). Resetting the middle nodes to VTRIM took sample 20 to 0.070 mV
-at a cost the energy row cannot pay; a PMOS to VDD on each, which an earlier landing tried, cost
-8.5 fJ at ff_hot.
+Two Monte Carlo rows are not met. Sample 12, whose native offset of -35.6 mV is the largest of
+the 40, has its null 10.3 mV inside the bottom end of its trim range, and reads 4.18 mV after
+VCM and VTRIM move up and 3.38 mV after calibration from power-up. In that calibration the last
+coarse step inward moved TP - TN by 135 mV, while the outward ones near the clamp moved it by
+42 to 62 mV, and all 48 fine steps then went the same way and recovered only 91 mV (a copy of the
+sample's deck reduced to the power-up case, run under signoff's init, with TP, TN and the
+decisions written each cycle). With 0.5 Ohm and 100 pF at the pin the same case read 3.04 mV,
+so the VTRIM drive is not the cause. This is the geometric approach to the clamp of design
+review C4, at a null inside the range rather than at a programmed offset, and issue 14 takes it
+up. The next worst samples read 1.29 and 1.16 mV. The fine step exceeds 0.5 mV in samples 25
+and 14 (0.514 and 0.513 mV), the deck's reading noise at ``reltol=3e-4`` (see Memory).
 
 The fault ``storage_cap_quarter`` is caught by the fine step (0.96 to 1.32 mV), and
 ``input_w_half`` by the residual (19.9 to 32.1 mV), because its native offset lies beyond the

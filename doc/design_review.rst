@@ -144,9 +144,11 @@ serious. The issue that carries each is named where the fix is not in yet.
    * - D1
      - The trim holds only with 100 pF from an ideal source on VTRIM, which no reusing chip
        provides
-     - The rows hold with VTRIM driven through the pin table's output resistance (1 kOhm) and
-       no capacitance beyond the block's own
-     - benches ``cal`` and ``hold`` drive VTRIM through 1 kOhm with no capacitor at the pin,
+     - The rows hold with VTRIM driven through the pin table's output resistance and no
+       capacitance beyond the block's own. The block holds 25 pF of NMOS gate from VTRIM to
+       VSS under its storage plates, and the pin table asks for at most 500 Ohm, where the
+       worst sample stopped improving
+     - benches ``cal`` and ``hold`` drive VTRIM through 500 Ohm with no capacitor at the pin,
        so every row of ``signoff/comparator_sky130.toml`` holds that way at the corners and
        over the 40 samples; SG13G2 waits for issue 16
    * - D2
@@ -154,9 +156,11 @@ serious. The issue that carries each is named where the fix is not in yet.
        margin
      - Plates only over circuits that are quiet while CAL is low
      - rows energy and energy_mc on the extracted layout. Every MiM plate stands in its own
-       rows above the pump row, over no circuit, which ``tests/test_comparator_layout.py``
-       checks on the drawn layout (nothing on diff, tap, poly, li1, met1 or met2 under a
-       plate, with a planted met2 track that it must find)
+       rows above the pump row, over nothing but the VTRIM capacitor, whose two nets never
+       switch. ``tests/test_comparator_layout.py`` checks this on the drawn layout (nothing
+       on diff, tap, poly, li1, met1 or met2 under a plate outside the capacitor's cell, with
+       a planted met2 track that it must find), and LVS holds the capacitor's devices to
+       VTRIM and VSS
    * - D3
      - At 1.62 V and the top of the common-mode range the PMOS switches are held only 0.26 V
        beyond off, and the droop reaches 36.8 mV

@@ -199,8 +199,8 @@ def test_nominal_schematic_has_no_memory(runs):
     assert values["memory_mv"] < 0.02
 
 
-# The shifted case is a listed miss in signoff/pending: with VTRIM through 1 kOhm the deck read
-# 0.086 mV of the 0.12 mV plant, and its reading noise at reltol=3e-4 is about 0.05 mV.
+# The shifted case is a listed miss in signoff/pending: with VTRIM through 500 Ohm the deck read
+# 0.148 mV of the 0.12 mV plant, and its reading noise at reltol=3e-4 is about 0.05 mV.
 @pytest.mark.parametrize("name, up, down", [
     pytest.param("shifted", PLANT_UP_MV, 0, marks=pytest.mark.xfail(reason="listed miss in signoff/pending")),
     ("loaded", 0, PLANT_DOWN_MV),

@@ -36,6 +36,9 @@ def drawn_devices(kit):
             if drain == source == gate:
                 continue
             devices[(kind, frozenset((drain, source)), gate, length)] += width / split
+    if kit in comparator.DECAP:
+        width, length = comparator.SIZES[kit]["decap"]
+        devices[("n", frozenset(("VSS",)), "VTRIM", length)] += comparator.DECAP[kit] * width
     return devices
 
 
@@ -180,12 +183,16 @@ def test_gate_stride_keeps_the_contact_space(length, stride):
     assert reach >= sky130.GATE_CONTACT_SPACE
 
 
-def circuit_under_plates(layout, top):
-    """Area in nm2 of every device or routing layer below met3 that a MiM plate covers."""
+def circuit_under_plates(layout, top, quiet=()):
+    """Area in nm2 of every device or routing layer below met3 that a MiM plate covers.
+
+    Shapes inside the cells named in `quiet` are left out."""
     tech = comparator_layout.kit_module("sky130")
 
     def region(name):
-        return db.Region(top.begin_shapes_rec(tech.layer(layout, name))).merged()
+        shapes = top.begin_shapes_rec(tech.layer(layout, name))
+        shapes.unselect_cells([cell.cell_index() for cell in layout.each_cell() if cell.name in quiet])
+        return db.Region(shapes).merged()
 
     plates = region("capm")
     if plates.is_empty():
@@ -198,12 +205,20 @@ def circuit_under_plates(layout, top):
     return covered
 
 
+def decap_cells(layout):
+    return {cell.name for cell in layout.each_cell() if cell.name.startswith("decap_")}
+
+
 @pytest.mark.parametrize("kit", LAYOUT_KITS)
-def test_plates_stand_over_no_circuit(kit):
-    # Design review D2: a switching track under a plate costs energy, and the storage plates
-    # sit over their own area, so nothing below met3 may lie under any plate.
+def test_plates_stand_over_no_circuit_but_the_vtrim_capacitor(kit):
+    # Design review D2: a switching track under a plate costs energy, so nothing below met3
+    # lies under a plate but the VTRIM capacitor, whose two nets never switch (its devices
+    # are held to the schematic by test_floorplan_draws_every_schematic_device and LVS).
     layout, top, _ = comparator_layout.draw(kit)
-    assert circuit_under_plates(layout, top) == {}
+    quiet = decap_cells(layout)
+    assert len(quiet) == 1
+    assert circuit_under_plates(layout, top, quiet) == {}
+    assert set(circuit_under_plates(layout, top)) == {"diff", "tap", "poly", "li1", "met1"}
 
 
 def test_plate_check_sees_a_track_under_a_plate():
@@ -212,7 +227,7 @@ def test_plate_check_sees_a_track_under_a_plate():
     plate = next(iter(db.Region(top.begin_shapes_rec(tech.layer(layout, "capm"))).merged().each()))
     centre = plate.bbox().center()
     tech.box(top, "met2", centre.x - 100, centre.y - 100, centre.x + 100, centre.y + 100)
-    assert circuit_under_plates(layout, top) == {"met2": 200 * 200}
+    assert circuit_under_plates(layout, top, decap_cells(layout)) == {"met2": 200 * 200}
 
 
 def test_plate_check_refuses_a_layout_without_plates():

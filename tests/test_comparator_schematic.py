@@ -53,6 +53,8 @@ for side in ("p", "n"):
                        f"xckup_{side}c": "kick_coarse", f"xckdown_{side}c": "kick_coarse",
                        f"xchold_{side}c": "hold_coarse"})
 
+DECAPS = {f"xmdecap_{index}": ("n", "decap") for index in range(4)}
+
 MODELS = {
     "sky130": {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8", "c": "sky130_fd_pr__cap_mim_m3_1"},
     "sg13g2": {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos", "c": "cap_cmim"},
@@ -77,8 +79,9 @@ def emitted(kit):
 @pytest.mark.parametrize("kit", comparator.KITS)
 def test_every_device_name_model_and_size(kit):
     text, devices = emitted(kit)
-    assert set(devices) == set(DEVICES) | set(CAPACITORS)
-    for name, (kind, size) in DEVICES.items():
+    transistors = DEVICES | (DECAPS if kit == "sky130" else {})
+    assert set(devices) == set(transistors) | set(CAPACITORS)
+    for name, (kind, size) in transistors.items():
         model, width, length, units = devices[name]
         low = kit == "sky130" and size in comparator.LOW_VT[kit]
         assert model == MODELS[kit][kind] + ("_lvt" if low else ""), name
@@ -107,6 +110,14 @@ def test_trim_node_pmos_switches_are_long_on_sky130():
     for name, length in (("xmstore_pp", 0.5), ("xmstore_dpp", 0.5), ("xmstore_ppc", 0.5), ("xmstore_dppc", 0.5),
                          ("xmtreset_pp", 0.7), ("xmtreset_dpp", 0.7)):
         assert devices[name][2] == length, name
+
+
+def test_vtrim_capacitor_is_gate_on_vtrim_over_grounded_channel():
+    text, devices = emitted("sky130")
+    for name in DECAPS:
+        assert re.search(rf"^{name}\s+VSS\s+VTRIM\s+VSS\s+VSS\s", text, re.MULTILINE), name
+    area = sum(devices[name][1] * devices[name][2] for name in DECAPS)
+    assert area == pytest.approx(3298.0)
 
 
 def test_storage_capacitor_holds_the_trim_node_against_vtrim():

@@ -36,9 +36,9 @@ vfast FASTSET 0 dc 0
 * 50 ps filter, so each step becomes a smooth settling, complete in 1 ns.
 rcm CMSET CM 50
 ccm CM 0 1p
-* VTRIM is driven as the pin table states a reference drives it, through 1 kOhm and with no
+* VTRIM is driven as the pin table states a reference drives it, through 500 Ohm and with no
 * capacitance beyond the block's own.
-rtrim TRIMSET TRIM 1k
+rtrim TRIMSET TRIM 500
 rinp SETP INP 50
 rinn SETN INN 50
 cinp INP CM 1p

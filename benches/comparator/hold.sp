@@ -17,7 +17,7 @@ vss VSS 0 0
 vclockdrive CLOCKDRIVE 0 {vdd}
 vcm CM 0 {vcm}
 vtrim TRIMSET 0 {vcm}
-rtrim TRIMSET TRIM 1k
+rtrim TRIMSET TRIM 500
 vinp INP CM dc {drive_input}
 vinn INN CM dc 0
 

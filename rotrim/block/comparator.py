@@ -34,6 +34,7 @@ SIZES = {
         "logic_n": (0.42, 0.15), "logic_p": (0.42, 0.15),
         "coarse_logic_n": (1.26, 0.15), "coarse_logic_p": (1.26, 0.15),
         "kick_n": (0.84, 0.15), "kick_p": (1.26, 0.15),
+        "decap": (97.0, 8.5),
     },
     "sg13g2": {
         "clock_n1": (0.42, 0.13), "clock_p1": (0.42, 0.13),
@@ -86,6 +87,11 @@ CAPS = {
         "hold_coarse": (11.7, 11.7),
     },
 }
+
+# VTRIM DECOUPLING
+# Gates of the NMOS capacitor from VTRIM to VSS under the storage plates, one per row. Each
+# device costs simulation time, so the gates are few and wide.
+DECAP = {"sky130": 4}
 
 PORTS = ("VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN", "CAL", "FAST", "RST", "VTRIM")
 
@@ -228,6 +234,14 @@ def build(kit):
         pmos(f"mtreset_p{side}", "trim_reset_p", node, "rst_b", "VTRIM")
         nmos(f"mtreset_dn{side}", "trim_reset_dummy_n", node, "rst_b", node)
         pmos(f"mtreset_dp{side}", "trim_reset_dummy_p", node, "RST", node)
+
+    # VTRIM DECOUPLING
+    # The tail switch and the pumps' precharge draw charge from VTRIM on every clock edge.
+    # Through the reference's output resistance that moved VTRIM while the core decided and left
+    # 2 mV of residual offset in a sample trimmed near an end, so about 25 pF of gate holds it.
+    if kit in DECAP:
+        for index in range(DECAP[kit]):
+            nmos(f"mdecap_{index}", "decap", "VSS", "VTRIM", "VSS")
 
     # PUMPS
     # Each trim node has a fine and a coarse pump node, charged to VTRIM and then kicked up

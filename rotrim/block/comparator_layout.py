@@ -4,8 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from rotrim.block.comparator import CAPS, KITS, LOW_VT, PORTS, SIZES, KitError
-from rotrim.prim import mim
+from rotrim.block.comparator import CAPS, DECAP, KITS, LOW_VT, PORTS, SIZES, KitError
+from rotrim.prim import decap, mim
 
 # CORE FLOORPLAN
 # Bands from the VSS tap up: the tail, the input and trim pairs, the NMOS latch pair with the
@@ -697,6 +697,39 @@ def draw(kit):
             tech.box(top, "met1", min(x, near), y - tech.RAIL_WIDTH // 2, max(x, near), y + tech.RAIL_WIDTH // 2)
             tech.rail_stack(top, x, y)
         riser("VSS", x, core_vss_y, pump_vss_y)
+
+    # VTRIM DECOUPLING
+    # The capacitor lies under the storage plates, whose bottom plates are VTRIM, and stops
+    # short of the VSS risers, so it adds no area. Below plates shorter than itself it stands
+    # on the pump capacitors' row and rises above them. The gates' contact columns at both ends
+    # rise to a met3 bar joined to the bottom plate, and each ground strip reaches a VSS riser.
+    if kit in DECAP:
+        gate_width, gate_length = (round(value * 1000) for value in sizes["decap"])
+        drawn = decap.draw(layout, DECAP[kit], gate_width, gate_length)
+        pump_caps_top = pump_row + max(heights) + mim.CAPM_MET3_ENCLOSURE
+        decap_bottom = max(storage_row + round(height_um * 1000) - drawn.height, pump_caps_top + tech.DIFF_SPACE)
+        decap_left = -drawn.width // 2
+        via_half = tech.VIA2 // 2 + tech.VIA2_TOP_ENCLOSURE
+        if drawn.width // 2 + via_half > outer - riser_half - tech.MET3_SPACE:
+            raise ValueError("the VTRIM capacitor is wider than the block")
+        top.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans(decap_left, decap_bottom)))
+        inner = STORAGE_INNER + width
+        low = decap_bottom + drawn.gate_spans[0][0] - via_half
+        high = decap_bottom + drawn.gate_spans[-1][1] + via_half
+        for column in drawn.gate_columns:
+            x = decap_left + column
+            side = 1 if x > 0 else -1
+            left, right = sorted((side * inner, x + side * via_half))
+            tech.box(top, "met3", left, low, right, high)
+        ground_ys = []
+        for bottom, strip_top in drawn.ground_strips:
+            ground_ys.append(decap_bottom + (bottom + strip_top) // 2)
+            for side in (-1, 1):
+                left, right = sorted((side * outer, side * (decap_left + drawn.width)))
+                tech.box(top, "met1", left, decap_bottom + bottom, right, decap_bottom + strip_top)
+                tech.rail_stack(top, side * outer, ground_ys[-1])
+        for x in (-outer, outer):
+            riser("VSS", x, pump_vss_y, ground_ys[-1])
 
     # PINS
     pinned = set()
