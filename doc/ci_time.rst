@@ -81,6 +81,11 @@ Each landing records the wall time of ``.ci/run`` per configuration, faults incl
      - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 6.9, spec 25.4,
        faults 7.1
      - 39
+   * - VTRIM capacitor, VTRIM through 500 Ohm (commit be63310)
+     - 6 cores (``taskset -c 2-7``), beside a 2-core run of the same commit
+     - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 7.8, spec 28.5,
+       faults 8.0
+     - 44.9; the 2-core figure is in the landing note
 
 Each cal run simulates about 990 clock cycles with tight tolerances (``trtol=1``,
 ``reltol=3e-4``), which the trip point needs at a 100 ps print step. The 40 mismatch samples of
@@ -90,4 +95,8 @@ held input +-4 mV before halving, which takes 13 decisions instead of 18. A tt c
 207 s. At ``reltol=1e-3`` it took 140 s with the figures within 0.04 mV and 0.04 ns (hand runs),
 but that setting is not used yet, because the deck's check against a 2 ps step was not repeated
 for it. The two-core budget needs about a third less simulation than this landing runs.
+
+Every device costs simulation time. The VTRIM capacitor drawn as 92 gates of 9.0/4.0 um made the
+power-up case of one sample take 41 s against 27 s with an ideal 25 pF in its place (ngspice
+runs of a cut copy of the deck, side by side), so it is drawn as four gates of 97/8.5 um.
 

@@ -233,7 +233,7 @@ Bench ``hold`` at 85 C at each corner, every supply of the range and both ends o
 common-mode range, the trim at the top end on TP and the bottom end on TN, VTRIM through
 500 Ohm (``signoff sim signoff/comparator_sky130.toml hold --corner C --at temp=85
 --at vdd=1.62,1.8,1.95 --at vcm=0.95,1.05 --samples 0`` on the extracted netlist of the
-92-gate drawing),
+92-gate drawing; the four-gate drawing read 0.525 mV at the worst point in the CI run below),
 droop in mV:
 
 .. list-table::
@@ -476,15 +476,12 @@ link outside the core. Five findings on the extracted netlist set the layout:
 Figures
 -------
 
-From ``signoff run signoff/comparator_sky130.toml`` on a working tree of this landing with the
-VTRIM capacitor drawn as 92 gates of 9.0/4.0 um, 2026-12-23, on the extracted netlist. The
-four-gate drawing has not been through a full run yet. VTRIM is driven through 500 Ohm with no
+From the ``signoff run`` inside ``.ci/run`` on a fresh clone of commit be63310 with an empty
+HOME, 6 cores, 2026-12-23, on the extracted netlist. VTRIM is driven through 500 Ohm with no
 capacitor at the pin. The hold figures are at 85 C with VCM and VTRIM at 1.05 V, and the
-low-supply droop at ff, 85 C, 1.62 V. The run's spec check missed the Monte Carlo residual and
-fine step, both open in ``signoff/pending`` with the rows not built yet, and it found the memory
-row met over the 40 samples, so that pending row is gone. Its fault check could not build the
-quartered-capacitor copy, whose plates were shorter than the VTRIM capacitor; the capacitor now
-rises above short plates, and the faults were run again on their own (below).
+low-supply droop at ff, 85 C, 1.62 V. Every row of the landing before is met but two Monte
+Carlo rows, each missed by sample 25 alone (below). The Monte Carlo residual and fine step are
+met, so their pending rows are gone.
 
 .. list-table::
    :header-rows: 1
@@ -495,45 +492,45 @@ rises above short plates, and the faults were run again on their own (below).
      - ff_hot
      - tt, 40 samples
    * - cal.residual_mv
-     - 0.87
+     - 0.91
      - 0.38
-     - 0.76
-     - 0.35 to 4.18
+     - 0.51
+     - 0.24 to 1.38
    * - cal.settle_cycles
      - 6
      - 9
      - 6
-     - 6 to 15
+     - 6 to 11
    * - cal.span_mv
      - 46.0
      - 41.0
      - 48.0
-     - 37.9 to 56.1
+     - 41.1 to 49.5
    * - cal.step_mv
      - 0.36
-     - 0.30
+     - 0.27
      - 0.39
-     - 0.29 to 0.51
+     - 0.31 to 0.48
    * - cal.step_ratio
      - 20.7
-     - 20.5
+     - 23.2
      - 19.1
-     - 19.2 to 34.4
+     - 18.4 to 171.5
    * - cal.tdec_ns
      - 1.55
-     - 2.77
+     - 2.76
      - 1.08
-     - 1.52 to 1.67
+     - 1.49 to 1.62
    * - cal.energy_fj
-     - 238.2
-     - 188.6
+     - 238.3
+     - 188.7
      - 295.4
-     - 234.7 to 240.6
+     - 236.5 to 240.2
    * - cal.memory_mv
+     - 0.023
      - 0.008
-     - 0.008
-     - 0.008
-     - 0.008 to 0.086
+     - 0.023
+     - 0.008 to 0.102
    * - hold.droop_mv
      - 0.211
      - 0.195
@@ -543,18 +540,31 @@ rises above short plates, and the faults were run again on their own (below).
      -
      -
      - 0.525
-     - 0.429 to 0.610 at ff
+     - 0.412 to 0.650 at ff
    * - native offset (mV, information)
      - -0.71
      - -0.45
      - -0.60
-     - -35.6 to 17.3
+     - -25.9 to 17.2
 
 The decap devices come first in the extracted netlist, so every Monte Carlo sample is a new
-draw against the landing before. The memory over the 40 samples fell from up to 0.273 mV there
-to 0.086 mV here, and the ss_cold residual, the programmed offset 2 mV inside the top end, from
-1.43 to 0.38 mV. We have not separated how much of either is the capacitor and how much the new
-draw.
+draw against the landing before, and the drawing of 92 gates drew yet another set. On that
+drawing's run (``signoff run`` on its working tree, the same design otherwise) the memory over
+40 samples read at most 0.086 mV, against 0.273 mV in the landing before, and the residual
+missed in one sample, whose native offset of -35.6 mV left its null 10.3 mV inside the bottom
+end of its trim range. Its calibration from power-up ended 3.38 mV short: the last coarse step
+inward moved TP - TN by 135 mV, the outward ones near the clamp 42 to 62 mV, and all 48 fine
+steps then went the same way and recovered only 91 mV (a copy of the sample's deck cut to the
+power-up case, run under signoff's init, with TP, TN and the decisions written each cycle).
+With 0.5 Ohm and 100 pF at the pin the same case read 3.04 mV, so the VTRIM drive is not the
+cause. This is the geometric approach to the clamp of design review C4, at a null inside the
+range, and issue 14 takes it up. The draw of this landing has no sample that far out.
+
+Sample 25 reads a fine step of 0.034 mV up and 0.479 mV down, so its step ratio is 171.5, and
+a memory of 0.102 mV. A copy of its deck cut to the first six stages read the same at the
+deck's ``reltol=3e-4``, and 0.368 and 0.242 mV and a memory of 0.039 mV at ``reltol=1e-4``. The
+misses are the deck's reading of the trip point at mid-trim (see Memory), which issue 15 weighs
+against the CI budget; both rows stand in ``signoff/pending``.
 
 The block measures 8955 um2, most of it the two 39 um storage capacitors. The specification's
 stretch row for area (2500 um2) gates nothing, so its bound stands as a goal in
@@ -564,22 +574,12 @@ The common-mode drift in hold is -0.21 mV per 100 us at tt and -0.35 mV at ff an
 VCM at 1.05 V (3.5 V/s, the landing before), so with dTCM = 10 mV T_full is about 2.9 ms at
 85 C.
 
-Two Monte Carlo rows are not met. Sample 12, whose native offset of -35.6 mV is the largest of
-the 40, has its null 10.3 mV inside the bottom end of its trim range, and reads 4.18 mV after
-VCM and VTRIM move up and 3.38 mV after calibration from power-up. In that calibration the last
-coarse step inward moved TP - TN by 135 mV, while the outward ones near the clamp moved it by
-42 to 62 mV, and all 48 fine steps then went the same way and recovered only 91 mV (a copy of the
-sample's deck reduced to the power-up case, run under signoff's init, with TP, TN and the
-decisions written each cycle). With 0.5 Ohm and 100 pF at the pin the same case read 3.04 mV,
-so the VTRIM drive is not the cause. This is the geometric approach to the clamp of design
-review C4, at a null inside the range rather than at a programmed offset, and issue 14 takes it
-up. The next worst samples read 1.29 and 1.16 mV. The fine step exceeds 0.5 mV in samples 25
-and 14 (0.514 and 0.513 mV), the deck's reading noise at ``reltol=3e-4`` (see Memory).
-
-The fault ``storage_cap_quarter`` is caught by the fine step (0.96 to 1.32 mV), and
-``input_w_half`` by the residual (19.9 to 32.1 mV), because its native offset lies beyond the
-clamped range. ``storage_switch_min_l`` sets every storage switch at the kit's minimum length
-and is caught by the low-supply droop, 4.75 mV against 1 mV.
+In the same CI run the fault ``storage_cap_quarter`` is caught by the fine step (0.96 to
+1.32 mV), and ``input_w_half`` by the residual (17.3 to 29.1 mV), because its native offset lies
+beyond the clamped range. ``storage_switch_min_l`` sets every storage switch at the kit's
+minimum length and is caught by the low-supply droop, 5.76 mV against 1 mV. With the quartered
+storage capacitors the VTRIM capacitor no longer fits under the plates, so in that copy it
+stands on the pump capacitors' row and rises above them.
 
 The review's random fault draw left four single-device edits uncaught. Run again with benches
 cal and hold on this landing's schematic at tt (``signoff sim`` with the edited netlist), each
