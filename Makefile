@@ -5,8 +5,10 @@ KITS := sky130
 LAYOUT_KITS := sky130
 CONFIGS := $(foreach kit,$(KITS),signoff/comparator_$(kit).toml)
 SAMPLES ?= 200
+JOBS ?= 2
+CROSSINGS := ss_hot,ss_cold_high_supply,ff_hot_low_supply,ff_cold,ff_cold_low_supply,ss_cold_fast_passives,ff_hot_slow_passives
 
-.PHONY: setup netlist gds signoff test mc study
+.PHONY: setup netlist gds signoff test mc study crossings
 
 setup: .venv/.installed
 
@@ -34,6 +36,13 @@ signoff: setup gds
 test: setup
 	$(PYTHON) -m pytest -q
 	$(MAKE) signoff
+
+# Bench cal and bench hold at the crossings of the ranges that sign-off does not run, and bench
+# cal at the ends of the common-mode range at every corner, outside CI.
+crossings: setup gds
+	signoff sim benches/comparator/crossings.toml cal --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/cal
+	signoff sim benches/comparator/crossings.toml cal --corner tt,ss_cold,ff_hot --at vcm=0.95,1.05 --samples 0 -j $(JOBS) --out build/crossings/common_mode
+	signoff sim benches/comparator/crossings.toml hold --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/hold
 
 mc: setup gds
 	$(foreach config,$(CONFIGS),signoff sim $(config) cal --samples $(SAMPLES) &&) true

@@ -85,7 +85,13 @@ Each landing records the wall time of ``.ci/run`` per configuration, faults incl
      - 6 cores (``taskset -c 2-7``), beside a 2-core run of the same commit
      - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 7.8, spec 28.5,
        faults 8.0
-     - 44.9; the 2-core figure is in the landing note
+     - 44.9
+   * - VTRIM capacitor, VTRIM through 500 Ohm (commit be63310)
+     - 2 cores (``taskset -c 0,1``), beside the 6-core run above and single ``signoff sim`` runs
+     - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 10.6, spec 86.8,
+       faults 13.6 (its verdict failed only on pending rows that commit 075b9e9 set right)
+     - 111.5, an upper figure because other runs shared the machine: over the 100 of the budget
+       table and close to CI's hard 120
 
 Each cal run simulates about 990 clock cycles with tight tolerances (``trtol=1``,
 ``reltol=3e-4``), which the trip point needs at a 100 ps print step. The 40 mismatch samples of

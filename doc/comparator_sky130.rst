@@ -59,10 +59,11 @@ Each pump node is charged to VTRIM while the core evaluates. In the reset phase 
 lifts or drops it, as the latched decision says, and a storage switch shares its charge with the
 trim node. The kick is the same for both nodes and both directions, so a step moves TP and TN by
 equal and opposite amounts and their common mode is pulled back towards VTRIM. A node cannot be
-pumped past the level its kicked pump node reaches, so the coarse pump, whose kick capacitor is a
-sixth of its total, stops at a symmetric clamp around VTRIM of 0.23 to 0.26 V at 1.62 V and
-0.28 to 0.31 V at 1.95 V (bench ``hold`` at 85 C at each corner, table below). The fine pump has no
-hold capacitor, so its kick is larger and its steps stay nearly equal across the range.
+pumped past the level its kicked pump node reaches, so the coarse pump, whose kick capacitor is
+about a seventh of its total, stops at a symmetric clamp around VTRIM of 0.22 to 0.24 V at 1.62 V and 0.26 to 0.29 V at
+1.95 V (bench ``hold`` at 85 C at each crossing, below). The fine pump has no
+hold capacitor, so its kick is larger, but on the extracted netlist only by a tenth to two fifths,
+which limits the fine steps near the ends (see Calibration near the ends).
 
 The storage capacitors return to VTRIM rather than VSS. VTRIM follows the input's common mode,
 so when the common mode moves after calibration the stored trim moves with it and the trim pair
@@ -169,6 +170,188 @@ ss_cold runs on the schematic gave a 21 mV span and steps of 0.03 mV. Every stor
 switch has half-size dummies on the trim node's side. In hold the NMOS sit far beyond off, and
 the PMOS facing a trim node are long enough that junction leakage sets most of the droop (next
 section).
+
+Calibration near the ends
+-------------------------
+
+A programmed offset 2 mV inside an end of the trim range is the hardest case of bench ``cal``,
+because both pumps approach their ends geometrically. In the landing before it missed by 3.62
+and 3.49 mV at ss_cold with VCM at 0.95 V, the bottom of the common-mode range. We cut copies of
+that deck to the stages ``mid_trim``, ``to_top`` and ``near_top``, wrote TP, TN, the pump nodes
+and the pump logic at every time point, and ran them under signoff's init on the extracted
+netlist. They showed two causes.
+
+- The pump logic was slow. At ss_cold the minimum NOR took about 2 ns to raise ``pulse``, and
+  the coarse switches closed 4.5 ns after the falling clock edge. The coarse pump node then
+  shared its charge with the trim node for about 1.5 ns, and each share went only about half
+  way, so the 16 coarse cycles left the node 93 mV of TP - TN short
+  of the clamp. With the gates after ``pulse`` three times as wide the switches close 3.5 to
+  4 ns after the edge, and the miss fell to 2.6 mV. A wider NMOS coarse switch (4.0 um) added
+  nothing.
+- The fine pump reaches little beyond the coarse clamp. The fine pump node carries about 17 fF,
+  of which the two kick capacitors are about 2.8 fF each and the wiring 8.7 fF, so a kick moves
+  it by only 0.31 V up and 0.39 V down at tt, against a coarse clamp 0.27 to 0.29 V from VTRIM.
+  In a trial with every pump gate four times as wide, TN stood at 1.266 V through all 48 fine
+  cycles of the case near the top end at tt, with the fine pump node kicked to 1.309 V. That
+  trial missed by 1.84 mV at tt, so faster logic alone does not reach the ends.
+
+The fine pump's reach is set by its kick capacitors against the node's wiring and junctions, and
+its step by its kick capacitors against the storage capacitor, which the fine step row bounds.
+We therefore lowered the coarse clamp instead: the coarse kick capacitors went from 6.4 to 5.9 um,
+which takes about 8 % off the span. The trials differed only in that side (``signoff sim`` of
+bench ``cal`` on each trial's extracted netlist, no mismatch, with the faster pump logic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coarse kick side (um)
+     - residual at ss_cold, VCM 0.95 V (mV)
+     - span at ss, 85 C, 1.62 V (mV)
+     - residual at tt (mV)
+   * - 6.4
+     - 2.60
+     - not run
+     - 0.71
+   * - 6.0
+     - 1.20
+     - 33.6
+     - 0.51
+   * - 5.9
+     - 0.98
+     - 32.8
+     - 0.79
+   * - 5.8
+     - 0.56
+     - 32.0
+     - 0.62
+
+The span at ss, 85 C and 1.62 V is the smallest in the ranges (35.6 mV in the landing before), so
+5.9 um keeps 2.8 mV above the 30 mV row there and 0.5 mV below the residual row at ss_cold with
+VCM at 0.95 V.
+
+Crossings
+---------
+
+The three sign-off corners do not reach every point that the ranges allow, so we ran bench
+``cal`` once at the crossings of process, temperature, supply, common mode and passives,
+without mismatch, on the extracted netlist of this landing (``make crossings``, which runs
+``signoff sim benches/comparator/crossings.toml cal`` and ``hold`` over the corners of that
+file, and ``cal`` at both ends of the common-mode range at the three corners). A process
+crossing is calibrated at VCM 1.0 V, and the passives are the kit's resistor and capacitor
+corners. Every row is met at every point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - residual (mV)
+     - span (mV)
+     - fine step (mV)
+     - step ratio
+     - decision time (ns)
+     - energy (fJ)
+   * - ff, -40 C, 1.95 V
+     - 0.74
+     - 53.8
+     - 0.41
+     - 19.4
+     - 1.09
+     - 270.6
+   * - ff, -40 C, 1.62 V
+     - 0.76
+     - 46.3
+     - 0.35
+     - 20.1
+     - 1.55
+     - 188.2
+   * - ff, 85 C, 1.62 V
+     - 0.79
+     - 39.8
+     - 0.33
+     - 19.8
+     - 1.38
+     - 201.5
+   * - ff, 85 C, 1.95 V, high R and C
+     - 0.63
+     - 49.8
+     - 0.44
+     - 17.3
+     - 1.08
+     - 290.5
+   * - ss, -40 C, 1.62 V, low R and C
+     - 0.84
+     - 36.2
+     - 0.27
+     - 19.1
+     - 2.76
+     - 188.6
+   * - ss, -40 C, 1.95 V
+     - 0.60
+     - 45.3
+     - 0.37
+     - 17.0
+     - 1.78
+     - 270.6
+   * - ss, 85 C, 1.62 V
+     - 0.57
+     - 32.8
+     - 0.28
+     - 17.1
+     - 2.34
+     - 197.8
+   * - ff_hot, VCM 0.95 V
+     - 0.54
+     - 49.0
+     - 0.38
+     - 19.0
+     - 1.11
+     - 288.0
+   * - ff_hot, VCM 1.05 V
+     - 0.74
+     - 46.2
+     - 0.38
+     - 19.5
+     - 1.05
+     - 294.1
+   * - ss_cold, VCM 0.95 V
+     - 0.98
+     - 39.9
+     - 0.29
+     - 26.6
+     - 2.88
+     - 186.6
+   * - ss_cold, VCM 1.05 V
+     - 0.76
+     - 36.2
+     - 0.30
+     - 19.0
+     - 2.68
+     - 191.0
+   * - tt, VCM 0.95 V
+     - 0.59
+     - 44.5
+     - 0.35
+     - 19.5
+     - 1.61
+     - 235.5
+   * - tt, VCM 1.05 V
+     - 0.46
+     - 41.5
+     - 0.34
+     - 19.2
+     - 1.51
+     - 241.0
+
+The smallest span, 32.8 mV, is at ss, 85 C and 1.62 V. The largest residual, 0.98 mV, is the
+programmed offset near the bottom end at ss_cold with VCM at 0.95 V, which the landing before
+missed. Decision time is longest there too (2.88 ns), and energy is largest at ff_hot with VCM at
+1.05 V (294.1 fJ). The project's own rows in ``signoff/comparator_sky130.toml`` keep these points
+in CI: the residual at ff, 85 C, 1.62 V and at ff, -40 C, 1.95 V, and the residual, decision time
+and energy at both ends of the common-mode range at ss_cold and ff_hot.
+
+Bench ``hold`` at the same crossings, at 85 C as its row states and with VCM and VTRIM at 1.05 V
+(the deck's default), read a droop of 0.19 to 0.48 mV, the largest at 1.62 V with the fast
+process. The Monte Carlo at the extreme corners is not run yet.
 
 Hold over the supply range
 --------------------------
@@ -369,6 +552,20 @@ is undone only after the storage switches have opened. The kick NANDs, which rea
 sit beside the SR latch and use minimum devices, because the outputs toggle on every decision.
 With CAL low nothing in the pump switches.
 
+The gates after ``pulse`` are three times the minimum width, because with minimum gates the
+coarse switches closed only 4.5 ns after the falling clock edge at ss_cold and VCM 0.95 V, and
+the pump nodes shared their charge for about 1.5 ns of the 5 ns reset phase (see Calibration
+near the ends). The NOR that reads the clock stays minimum, since a wider gate on the clock
+costs about 4 fJ per cycle at ff_hot.
+
+Every PMOS in the pump logic that is off while CAL is low has a length of 0.2 um. At ff and
+85 C a PMOS of 0.15 um leaks 49 nA per um with 1.95 V across it, one of 0.2 um 0.13 nA, and one
+of 0.18 um 2.4 nA, while at ss and -40 C the 0.2 um device carries 63 % of the current of the
+0.15 um one (DC runs of one 1 um device of ``sky130_fd_pr__pfet_01v8`` under the kit's ff and ss
+corners). The energy row counts this leakage in every cycle. With the wider gates at 0.15 um
+the energy at ff_hot rose by 2.6 fJ; at 0.2 um it fell by about 5 fJ against the landing
+before.
+
 Sizes
 -----
 
@@ -391,10 +588,15 @@ Sizes
      - 0.42/0.3
    * - NMOS latch, each
      - 0.6/0.15
-   * - PMOS latch, reset devices, latch inverters, NOR gates, pump logic
+   * - PMOS latch, reset devices, latch inverters, NOR gates, pulse NOR, precharge NOR,
+       kick NANDs, CAL and RST inverters
      - 0.42/0.15
-   * - store inverter, coarse store NAND and inverter (N, P)
+   * - store NAND, coarse store NAND (N, P)
      - 1.26/0.15, 1.26/0.15
+   * - delay, store, coarse store and precharge inverters (N, P)
+     - 1.26/0.15, 2.0/0.2
+   * - kick buffers (N, P)
+     - 0.42/0.15, 2.0/0.2
    * - storage switch, fine (N, P; low threshold)
      - 0.42/0.3, 0.84/0.5
    * - storage switch, coarse (N, P; low threshold)
@@ -404,7 +606,7 @@ Sizes
    * - reset switch (N, P; low threshold)
      - 0.84/0.15, 1.68/0.7
    * - kick drivers (N, P)
-     - 0.84/0.15, 1.26/0.15
+     - 0.84/0.15, 2.0/0.2
    * - VTRIM capacitor, gate on VTRIM, channel on VSS
      - 97/8.5, 4 gates
 
@@ -418,7 +620,7 @@ Sizes
    * - fine kick, up and down, each node
      - 1.0
    * - coarse kick, up and down, each node
-     - 6.4
+     - 5.9
    * - coarse hold, each node
      - 12.8
 

@@ -118,9 +118,17 @@ The run that shows each is named here. C2 waits for the trim store.
    * - C4
      - Pump packets that depend on the node's distance to a rail make steps unequal near the
        ends, so a programmed offset near an end can miss by more than the residual limit
-     - The protocol is also run with the input held 2 mV inside each measured end
+     - The protocol is also run with the input held 2 mV inside each measured end. On the
+       extracted layout the fine pump reached only a tenth to two fifths beyond the coarse
+       clamp, so the coarse kick capacitors are smaller (5.9 um) and the ends stand further
+       inside the fine pump's reach, and the pump logic is faster, so the coarse shares finish
+       at ss_cold
      - bench ``cal`` runs the protocol 2 mV inside each measured end
-       (``residual_near_top_mv``, ``residual_near_bottom_mv``)
+       (``residual_near_top_mv``, ``residual_near_bottom_mv``), at the corners, over the
+       samples and, as rows of the project's own, at ff with 85 C and 1.62 V, at ff with
+       -40 C and 1.95 V and at both ends of the common-mode range at ss_cold and ff_hot
+       (``signoff/comparator_sky130.toml``); every other crossing once outside CI
+       (``make crossings``)
    * - C5
      - With CLK parked high the trim devices see their full gate voltage, which on SG13G2
        tunnels several times the droop budget

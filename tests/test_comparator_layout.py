@@ -36,10 +36,26 @@ def drawn_devices(kit):
             if drain == source == gate:
                 continue
             devices[(kind, frozenset((drain, source)), gate, length)] += width / split
-    if kit in comparator.DECAP:
-        width, length = comparator.SIZES[kit]["decap"]
-        devices[("n", frozenset(("VSS",)), "VTRIM", length)] += comparator.DECAP[kit] * width
+    for width, length in capacitor_gates(kit):
+        devices[("n", frozenset(("VSS",)), "VTRIM", length)] += width
     return devices
+
+
+def capacitor_gates(kit):
+    """(width, length) in um of every poly-over-diffusion gate of the drawn VTRIM capacitor."""
+    layout, top, _ = comparator_layout.draw(kit)
+    tech = comparator_layout.kit_module(kit)
+    gates = []
+    for instance in top.each_inst():
+        cell = layout.cell(instance.cell_index)
+        if not cell.name.startswith("decap_"):
+            continue
+        poly = db.Region(cell.begin_shapes_rec(tech.layer(layout, "poly")))
+        diff = db.Region(cell.begin_shapes_rec(tech.layer(layout, "diff")))
+        for gate in (poly & diff).merged().each():
+            box = gate.bbox()
+            gates.append((box.width() / 1000, box.height() / 1000))
+    return gates
 
 
 @pytest.mark.parametrize("kit", LAYOUT_KITS)
@@ -74,6 +90,11 @@ def test_floorplan_check_sees_a_swapped_gate(monkeypatch):
     name, kind, size, split, columns, gates = plan[-1]
     plan[-1] = (name, kind, size, split, columns, list(reversed(gates)))
     monkeypatch.setattr(comparator_layout, "strips", lambda kit: plan)
+    assert drawn_devices("sky130") != schematic_devices("sky130")
+
+
+def test_floorplan_check_sees_a_short_capacitor(monkeypatch):
+    monkeypatch.setattr(comparator_layout, "DECAP", {"sky130": 2})
     assert drawn_devices("sky130") != schematic_devices("sky130")
 
 
@@ -212,8 +233,8 @@ def decap_cells(layout):
 @pytest.mark.parametrize("kit", LAYOUT_KITS)
 def test_plates_stand_over_no_circuit_but_the_vtrim_capacitor(kit):
     # Design review D2: a switching track under a plate costs energy, so nothing below met3
-    # lies under a plate but the VTRIM capacitor, whose two nets never switch (its devices
-    # are held to the schematic by test_floorplan_draws_every_schematic_device and LVS).
+    # lies under a plate but the VTRIM capacitor, whose two nets never switch (its gates are
+    # read from the drawn cell by test_floorplan_draws_every_schematic_device, its nets by LVS).
     layout, top, _ = comparator_layout.draw(kit)
     quiet = decap_cells(layout)
     assert len(quiet) == 1

@@ -33,19 +33,20 @@ for side in ("p", "n"):
         f"xmstore_dn{side}c": ("n", "store_coarse_dummy_n"), f"xmstore_dp{side}c": ("p", "store_coarse_dummy_p"),
         f"xmkick_{side}_na": ("n", "logic_n"), f"xmkick_{side}_nb": ("n", "logic_n"),
         f"xmkick_{side}_pa": ("p", "logic_p"), f"xmkick_{side}_pb": ("p", "logic_p"),
-        f"xmkickbuf_{side}_n": ("n", "logic_n"), f"xmkickbuf_{side}_p": ("p", "logic_p"),
+        f"xmkickbuf_{side}_n": ("n", "logic_n"), f"xmkickbuf_{side}_p": ("p", "quiet_logic_p"),
         f"xmkickdown_{side}_n": ("n", "kick_n"), f"xmkickdown_{side}_p": ("p", "kick_p"),
         f"xmkickup_{side}_n": ("n", "kick_n"), f"xmkickup_{side}_p": ("p", "kick_p"),
     })
-for gate in ("cal", "rstinv", "delay1", "delay2", "chargeinv"):
+for gate in ("cal", "rstinv"):
     DEVICES.update({f"xm{gate}_n": ("n", "logic_n"), f"xm{gate}_p": ("p", "logic_p")})
-for gate in ("storeinv", "coarseinv"):
-    DEVICES.update({f"xm{gate}_n": ("n", "coarse_logic_n"), f"xm{gate}_p": ("p", "coarse_logic_p")})
-for gate in ("pulse", "store", "charge"):
+for gate in ("delay1", "delay2", "chargeinv", "storeinv", "coarseinv"):
+    DEVICES.update({f"xm{gate}_n": ("n", "coarse_logic_n"), f"xm{gate}_p": ("p", "quiet_logic_p")})
+for gate in ("pulse", "charge"):
     DEVICES.update({f"xm{gate}_na": ("n", "logic_n"), f"xm{gate}_nb": ("n", "logic_n"),
                     f"xm{gate}_pa": ("p", "logic_p"), f"xm{gate}_pb": ("p", "logic_p")})
-DEVICES.update({"xmcoarse_na": ("n", "coarse_logic_n"), "xmcoarse_nb": ("n", "coarse_logic_n"),
-                "xmcoarse_pa": ("p", "coarse_logic_p"), "xmcoarse_pb": ("p", "coarse_logic_p")})
+for gate in ("store", "coarse"):
+    DEVICES.update({f"xm{gate}_na": ("n", "coarse_logic_n"), f"xm{gate}_nb": ("n", "coarse_logic_n"),
+                    f"xm{gate}_pa": ("p", "coarse_logic_p"), f"xm{gate}_pb": ("p", "coarse_logic_p")})
 
 CAPACITORS = {"xcstore_p": "storage", "xcstore_n": "storage"}
 for side in ("p", "n"):

@@ -1,9 +1,9 @@
 import math
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
+import launch
 import pytest
 from printed import read_figures
 
@@ -62,7 +62,7 @@ def simulate(folder, *edits, netlist_line=None):
         "signoff", "sim", str(config), "hold", "--schematic", "--corner", "tt", "-j", "1",
         "-D", f"deck={deck}", "--out", str(folder / "run"),
     ]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    result = launch.run(command, ROOT, 600)
     assert result.returncode == 0, result.stdout + result.stderr
     logs = list((folder / "run" / "spec" / "hold").glob("*/run.log"))
     assert len(logs) == 1, f"expected one run, found {logs}"

@@ -1,8 +1,8 @@
 import json
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
+import launch
 import pytest
 
 from rotrim.kit.sky130 import new_layout, snap
@@ -192,7 +192,7 @@ def signoff(config, checks, out, *options):
     report = out / "report.json"
     report.unlink(missing_ok=True)
     command = ["signoff", "run", str(config), "--only", checks, "--out", str(out), *options]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    result = launch.run(command, ROOT, 600)
     lines = result.stdout.strip().splitlines()
     assert lines and report.exists(), result.stdout + result.stderr
     return lines[-1], json.loads(report.read_text())

@@ -33,7 +33,10 @@ SIZES = {
         "trim_reset_p": (1.68, 0.7), "trim_reset_dummy_p": (0.84, 0.7),
         "logic_n": (0.42, 0.15), "logic_p": (0.42, 0.15),
         "coarse_logic_n": (1.26, 0.15), "coarse_logic_p": (1.26, 0.15),
-        "kick_n": (0.84, 0.15), "kick_p": (1.26, 0.15),
+        # PMOS that are off while CAL is low. At ff and 85 C a 0.15 um PMOS leaks about 49 nA
+        # per um and a 0.2 um one 0.13 nA, which the energy row pays on every cycle.
+        "quiet_logic_p": (2.0, 0.2),
+        "kick_n": (0.84, 0.15), "kick_p": (2.0, 0.2),
         "decap": (97.0, 8.5),
     },
     "sg13g2": {
@@ -55,7 +58,7 @@ SIZES = {
         "trim_reset_n": (0.84, 0.13), "trim_reset_dummy_n": (0.42, 0.13),
         "trim_reset_p": (0.84, 0.13), "trim_reset_dummy_p": (0.42, 0.13),
         "logic_n": (0.42, 0.13), "logic_p": (0.42, 0.13),
-        "coarse_logic_n": (1.26, 0.13), "coarse_logic_p": (1.26, 0.13),
+        "coarse_logic_n": (1.26, 0.13), "coarse_logic_p": (1.26, 0.13), "quiet_logic_p": (1.26, 0.13),
         "kick_n": (0.84, 0.13), "kick_p": (1.26, 0.13),
     },
 }
@@ -77,7 +80,7 @@ CAPS = {
     "sky130": {
         "storage": (39.0, 39.0),
         "kick_fine": (1.0, 1.0),
-        "kick_coarse": (6.4, 6.4),
+        "kick_coarse": (5.9, 5.9),
         "hold_coarse": (12.8, 12.8),
     },
     "sg13g2": {
@@ -274,7 +277,10 @@ def build(kit):
     # pulse is high while CAL is high and the core resets; pulse_late follows it by two
     # inverters. The pump nodes charge while neither is high, the storage switches close
     # while both are, and the kicks follow pulse_late, so a kick is undone only after the
-    # storage switches have opened.
+    # storage switches have opened. With minimum gates the coarse switches closed 4.5 ns into
+    # the 5 ns reset phase at ss_cold, so the delay inverters, the store NAND and the
+    # inverters that drive switches and kicks are three times as wide. The gates on the clock
+    # and on OUTP and OUTN stay minimum, because those nets toggle while CAL is low.
     def inverter(name, size_n, size_p, out, inp):
         nmos(f"{name}_n", size_n, out, inp, "VSS")
         pmos(f"{name}_p", size_p, out, inp, "VDD")
@@ -294,30 +300,30 @@ def build(kit):
     inverter("mcal", "logic_n", "logic_p", "cal_b", "CAL")
     inverter("mrstinv", "logic_n", "logic_p", "rst_b", "RST")
     nor("mpulse", "logic_n", "logic_p", "pulse", "clock", "cal_b", "logic_pulse_mid")
-    inverter("mdelay1", "logic_n", "logic_p", "pulse_b", "pulse")
-    inverter("mdelay2", "logic_n", "logic_p", "pulse_late", "pulse_b")
-    nand("mstore", "logic_n", "logic_p", "store_b", "pulse", "pulse_late", "logic_store_mid")
+    inverter("mdelay1", "coarse_logic_n", "quiet_logic_p", "pulse_b", "pulse")
+    inverter("mdelay2", "coarse_logic_n", "quiet_logic_p", "pulse_late", "pulse_b")
+    nand("mstore", "coarse_logic_n", "coarse_logic_p", "store_b", "pulse", "pulse_late", "logic_store_mid")
     # The coarse storage switches load store_coarse and store_coarse_b with tens of fF of gate.
     # Driven by minimum gates, a trial with 12 um switches reached only half the top end at
     # 1.62 V, so these gates are three times the logic's width.
-    inverter("mstoreinv", "coarse_logic_n", "coarse_logic_p", "store", "store_b")
+    inverter("mstoreinv", "coarse_logic_n", "quiet_logic_p", "store", "store_b")
     nmos("mcoarse_na", "coarse_logic_n", "store_coarse_b", "store", "logic_coarse_mid")
     nmos("mcoarse_nb", "coarse_logic_n", "logic_coarse_mid", "FAST", "VSS")
     pmos("mcoarse_pa", "coarse_logic_p", "store_coarse_b", "store", "VDD")
     pmos("mcoarse_pb", "coarse_logic_p", "store_coarse_b", "FAST", "VDD")
-    inverter("mcoarseinv", "coarse_logic_n", "coarse_logic_p", "store_coarse", "store_coarse_b")
+    inverter("mcoarseinv", "coarse_logic_n", "quiet_logic_p", "store_coarse", "store_coarse_b")
     nor("mcharge", "logic_n", "logic_p", "charge", "pulse", "pulse_late", "logic_charge_mid")
-    inverter("mchargeinv", "logic_n", "logic_p", "charge_b", "charge")
+    inverter("mchargeinv", "coarse_logic_n", "quiet_logic_p", "charge_b", "charge")
 
     # KICKS
     # OUTP high means the P side is the stronger, so TP is kicked down and TN up. The outputs
     # see only minimum gates, because they toggle on every decision.
     nand("mkick_p", "logic_n", "logic_p", "kick_p_b", "pulse_late", "OUTP", "logic_down_p_mid")
-    inverter("mkickbuf_p", "logic_n", "logic_p", "kick_p", "kick_p_b")
+    inverter("mkickbuf_p", "logic_n", "quiet_logic_p", "kick_p", "kick_p_b")
     inverter("mkickdown_p", "kick_n", "kick_p", "down_p", "kick_p")
     inverter("mkickup_n", "kick_n", "kick_p", "up_n", "kick_p_b")
     nand("mkick_n", "logic_n", "logic_p", "kick_n_b", "pulse_late", "OUTN", "logic_down_n_mid")
-    inverter("mkickbuf_n", "logic_n", "logic_p", "kick_n", "kick_n_b")
+    inverter("mkickbuf_n", "logic_n", "quiet_logic_p", "kick_n", "kick_n_b")
     inverter("mkickdown_n", "kick_n", "kick_p", "down_n", "kick_n")
     inverter("mkickup_p", "kick_n", "kick_p", "up_p", "kick_n_b")
     return module

@@ -115,7 +115,7 @@ PUMP_HALF = [
     ("chargec_n", "pump_n", -40, "charge_coarse_n", 1, ["pump_pc", "VTRIM"], ["charge"], "uu", {}),
     ("chargec_p", "pump_p", -36, "charge_coarse_p", 2, ["pump_pc", "VTRIM", "pump_pc"], ["charge_b"] * 2, "ddd", {}),
     ("kickbuf_n", "pump_n", -30, "logic_n", 1, ["kick_p", "VSS"], ["kick_p_b"], "uu", {}),
-    ("kickbuf_p", "pump_p", -30, "logic_p", 1, ["kick_p", "VDD"], ["kick_p_b"], "dd", {}),
+    ("kickbuf_p", "pump_p", -30, "quiet_logic_p", 1, ["kick_p", "VDD"], ["kick_p_b"], "dd", {}),
     ("kickdrv_n", "pump_n", -26, "kick_n", 1, ["down_p", "VSS", "up_p"], ["kick_p", "kick_n_b"], "uuu", {}),
     ("kickdrv_p", "pump_p", -26, "kick_p", 1, ["down_p", "VDD", "up_p"], ["kick_p", "kick_n_b"], "ddd", {}),
 ]
@@ -123,18 +123,18 @@ PUMP_HALF = [
 PUMP_CENTRE = [
     ("inv_cal_n", "pump_n", -20, "logic_n", 1, ["cal_b", "VSS", "rst_b"], ["CAL", "RST"], "uuu", {}),
     ("inv_cal_p", "pump_p", -20, "logic_p", 1, ["cal_b", "VDD", "rst_b"], ["CAL", "RST"], "ddd", {}),
-    ("delay_n", "pump_n", -14, "logic_n", 1, ["pulse_b", "VSS", "pulse_late"], ["pulse", "pulse_b"], "uuu", {}),
-    ("delay_p", "pump_p", -14, "logic_p", 1, ["pulse_b", "VDD", "pulse_late"], ["pulse", "pulse_b"], "ddd", {}),
-    ("nstore_n", "pump_n", -8, "logic_n", 1, ["store_b", "logic_store_mid", "VSS"], ["pulse", "pulse_late"], "uuu", {}),
-    ("nstore_p", "pump_p", -8, "logic_p", 1, ["VDD", "store_b", "VDD"], ["pulse", "pulse_late"], "ddd", {}),
+    ("delay_n", "pump_n", -14, "coarse_logic_n", 1, ["pulse_b", "VSS", "pulse_late"], ["pulse", "pulse_b"], "uuu", {}),
+    ("delay_p", "pump_p", -14, "quiet_logic_p", 1, ["pulse_b", "VDD", "pulse_late"], ["pulse", "pulse_b"], "ddd", {}),
+    ("nstore_n", "pump_n", -8, "coarse_logic_n", 1, ["store_b", "logic_store_mid", "VSS"], ["pulse", "pulse_late"], "uuu", {}),
+    ("nstore_p", "pump_p", -8, "coarse_logic_p", 1, ["VDD", "store_b", "VDD"], ["pulse", "pulse_late"], "ddd", {}),
     ("ncoarse_n", "pump_n", -2, "coarse_logic_n", 1, ["store_coarse_b", "logic_coarse_mid", "VSS"], ["store", "FAST"], "uuu", {}),
     ("ncoarse_p", "pump_p", -2, "coarse_logic_p", 1, ["VDD", "store_coarse_b", "VDD"], ["store", "FAST"], "ddd", {}),
     ("ncharge_n", "pump_n", 4, "logic_n", 1, ["VSS", "charge", "VSS"], ["pulse", "pulse_late"], "uuu", {}),
     ("ncharge_p", "pump_p", 4, "logic_p", 1, ["charge", "logic_charge_mid", "VDD"], ["pulse", "pulse_late"], "ddd", {}),
     ("inv_store_n", "pump_n", 10, "coarse_logic_n", 1, ["store", "VSS", "store_coarse"], ["store_b", "store_coarse_b"], "uuu", {}),
-    ("inv_store_p", "pump_p", 10, "coarse_logic_p", 1, ["store", "VDD", "store_coarse"], ["store_b", "store_coarse_b"], "ddd", {}),
-    ("inv_charge_n", "pump_n", 16, "logic_n", 1, ["charge_b", "VSS"], ["charge"], "uu", {}),
-    ("inv_charge_p", "pump_p", 16, "logic_p", 1, ["charge_b", "VDD"], ["charge"], "dd", {}),
+    ("inv_store_p", "pump_p", 10, "quiet_logic_p", 1, ["store", "VDD", "store_coarse"], ["store_b", "store_coarse_b"], "ddd", {}),
+    ("inv_charge_n", "pump_n", 16, "coarse_logic_n", 1, ["charge_b", "VSS"], ["charge"], "uu", {}),
+    ("inv_charge_p", "pump_p", 16, "quiet_logic_p", 1, ["charge_b", "VDD"], ["charge"], "dd", {}),
 ]
 
 # Nets that leave a row: each links a track of the core to one of the pump row by a met3

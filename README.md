@@ -39,6 +39,9 @@ not run separately.
 | tests | pytest files, with test configurations in tests/cases and fault patches in tests/faults |
 
 `make gds` writes the layouts to `build/gds/KIT/`; GDS files are never committed.
+`make crossings` runs benches cal and hold once at the crossings of the specification's ranges
+that sign-off does not run (`benches/comparator/crossings.toml`), and `make mc` more Monte
+Carlo samples of bench cal at tt. Both run outside CI and write to `build/`.
 
 ## Devices
 
@@ -47,7 +50,8 @@ low-threshold `nfet_01v8_lvt` and `pfet_01v8_lvt` for every switch on a trim or 
 switches pass levels near VTRIM (0.95 to 1.05 V), where a standard-threshold transmission gate at
 1.62 V and -40 C barely conducts. The low-threshold PMOS that face a trim node are drawn 0.5 to
 0.7 um long, so they stay shut in hold at 1.62 V and 85 C with the trim at its top end. Their
-leakage is tabled in `doc/comparator_sky130.rst`.
+leakage is tabled in `doc/comparator_sky130.rst`. The pump logic's PMOS that are off while CAL
+is low are 0.2 um long, because at ff and 85 C a 0.15 um PMOS leaks into every cycle's energy.
 
 VTRIM is tied to the input's common-mode reference and must be driven through at most
 500 Ohm. The block decouples it with 25 pF of its own, an `nfet_01v8` gate capacitor under the
