@@ -92,6 +92,12 @@ Each landing records the wall time of ``.ci/run`` per configuration, faults incl
        faults 13.6 (its verdict failed only on pending rows that commit 075b9e9 set right)
      - 111.5, an upper figure because other runs shared the machine: over the 100 of the budget
        table and close to CI's hard 120
+   * - faster pump logic, lower coarse clamp, crossing rows (commit b5fe53d)
+     - 6 cores (``taskset -c 2-7``), beside a 2-core run of the same commit
+     - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 7.4, spec 31.5 (49 cal
+       runs, six of them for the crossing rows, and 84 hold runs), faults 8.8 (its verdict failed
+       on two pending rows that the next commit sets right)
+     - 48.1
 
 Each cal run simulates about 990 clock cycles with tight tolerances (``trtol=1``,
 ``reltol=3e-4``), which the trip point needs at a 100 ps print step. The 40 mismatch samples of
@@ -105,4 +111,45 @@ for it. The two-core budget needs about a third less simulation than this landin
 Every device costs simulation time. The VTRIM capacitor drawn as 92 gates of 9.0/4.0 um made the
 power-up case of one sample take 41 s against 27 s with an ideal 25 pF in its place (ngspice
 runs of a cut copy of the deck, side by side), so it is drawn as four gates of 97/8.5 um.
+
+Profile of one cal run
+----------------------
+
+We profiled the tt run of bench ``cal`` of commit b5fe53d, once on the extracted netlist (the
+CI run's deck, run again alone with ngspice under signoff's init) and once on the schematic
+(``signoff sim tests/cases/cal_bench.toml cal --schematic --corner tt`` with a copy of the deck).
+The copy prints ngspice's ``rusage trantime``, ``tranpoints``, ``traniter`` and ``rejected`` at
+the end of every stage. The extracted run took 239 s of transient time for about 1150 cycles and
+204,000 time points, and the schematic run 139 s for 184,000 points. Seconds per cycle by kind
+of cycle, extracted (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind of cycle
+     - Stages
+     - Time points per cycle
+     - Seconds per cycle
+   * - pumping, CAL high
+     - power_up, to_top, from_top, to_bottom, from_bottom, common_low, common_high,
+       near_top, near_bottom
+     - 160 to 240 (140 to 210)
+     - 0.22 to 0.27 (0.10 to 0.16)
+   * - bisection after pumping, CAL low
+     - memory_up, memory_down, common_up, common_down, decision time and energy
+     - 145 to 160 (130 to 140)
+     - 0.16 to 0.17 (0.10 to 0.11)
+   * - reset with RST high, then bisection
+     - mid_trim, fine_down, coarse_up, coarse_down
+     - 85 to 92 (73 to 88)
+     - 0.086 to 0.099 (0.051 to 0.062)
+
+The pumping stages are about 850 of the 1150 cycles and 200 of the 239 s. Their edges (the pump
+logic, the kicks and the shares) take the step down to about 40 ps, against the 100 ps print
+step. A time point costs about 1.2 ms on the extracted netlist and 0.75 ms on the schematic, so
+the extracted wiring nearly doubles the cost of each point, while the number of points is
+nearly the same. An ``option reltol`` given between two stops of the one transient did not take
+effect (a cut copy of sample 8 read the same figures as without it), so a tolerance can change
+only for the whole transient, or for stages moved into transients of their own with ``reset``
+and ``.ic`` of TP and TN.
 

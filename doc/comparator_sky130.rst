@@ -198,7 +198,8 @@ netlist. They showed two causes.
 The fine pump's reach is set by its kick capacitors against the node's wiring and junctions, and
 its step by its kick capacitors against the storage capacitor, which the fine step row bounds.
 We therefore lowered the coarse clamp instead: the coarse kick capacitors went from 6.4 to 5.9 um,
-which takes about 8 % off the span. The trials differed only in that side (``signoff sim`` of
+which took 7 % off the span at tt, 8 % at ss_cold and 1 % at ff_hot (CI runs of be63310 and
+b5fe53d). The trials differed only in that side (``signoff sim`` of
 bench ``cal`` on each trial's extracted netlist, no mismatch, with the faster pump logic):
 
 .. list-table::
@@ -416,7 +417,8 @@ Bench ``hold`` at 85 C at each corner, every supply of the range and both ends o
 common-mode range, the trim at the top end on TP and the bottom end on TN, VTRIM through
 500 Ohm (``signoff sim signoff/comparator_sky130.toml hold --corner C --at temp=85
 --at vdd=1.62,1.8,1.95 --at vcm=0.95,1.05 --samples 0`` on the extracted netlist of the
-92-gate drawing; the four-gate drawing read 0.525 mV at the worst point in the CI run below),
+92-gate drawing; the four-gate drawing read 0.525 mV at the worst point in the CI run of
+be63310, and this landing 0.481 mV in the CI run below),
 droop in mV:
 
 .. list-table::
@@ -460,7 +462,9 @@ droop in mV:
 
 The worst point, ff at 1.62 V with VCM at 1.05 V, is the project's own rows droop_low_supply and
 droop_low_supply_mc in ``signoff/comparator_sky130.toml``. It read 0.466 mV on the extracted netlist of
-commit 45129cf, without the VTRIM capacitor and with 1 kOhm; we have not examined what raised it.
+commit 45129cf, without the VTRIM capacitor and with 1 kOhm, and 0.525 mV at be63310; we have not
+examined what raised it, nor what lowered it to 0.481 mV in this landing, where the top end
+stands at 1.278 V.
 
 Memory
 ------
@@ -678,12 +682,11 @@ link outside the core. Five findings on the extracted netlist set the layout:
 Figures
 -------
 
-From the ``signoff run`` inside ``.ci/run`` on a fresh clone of commit be63310 with an empty
-HOME, 6 cores, 2026-12-23, on the extracted netlist. VTRIM is driven through 500 Ohm with no
+From the ``signoff run`` inside ``.ci/run`` on a fresh clone of commit b5fe53d with an empty
+HOME, 6 cores, 2026-12-24, on the extracted netlist. VTRIM is driven through 500 Ohm with no
 capacitor at the pin. The hold figures are at 85 C with VCM and VTRIM at 1.05 V, and the
-low-supply droop at ff, 85 C, 1.62 V. Every row of the landing before is met but two Monte
-Carlo rows, each missed by sample 25 alone (below). The Monte Carlo residual and fine step are
-met, so their pending rows are gone.
+low-supply droop at ff, 85 C, 1.62 V. Every row is met but two Monte Carlo rows, fine_step_mc
+and memory_mc, whose misses are the deck's reading noise (below).
 
 .. list-table::
    :header-rows: 1
@@ -694,92 +697,88 @@ met, so their pending rows are gone.
      - ff_hot
      - tt, 40 samples
    * - cal.residual_mv
-     - 0.91
-     - 0.38
-     - 0.51
-     - 0.24 to 1.38
+     - 0.79
+     - 0.76
+     - 0.76
+     - 0.27 to 1.26
    * - cal.settle_cycles
      - 6
-     - 9
+     - 8
      - 6
-     - 6 to 11
+     - 6 to 13
    * - cal.span_mv
-     - 46.0
-     - 41.0
-     - 48.0
-     - 41.1 to 49.5
+     - 42.8
+     - 37.6
+     - 47.4
+     - 36.7 to 51.0
    * - cal.step_mv
      - 0.36
-     - 0.27
+     - 0.28
      - 0.39
-     - 0.31 to 0.48
+     - 0.30 to 0.51
    * - cal.step_ratio
-     - 20.7
-     - 23.2
-     - 19.1
-     - 18.4 to 171.5
+     - 19.2
+     - 17.7
+     - 20.2
+     - 16.5 to 25.4
    * - cal.tdec_ns
      - 1.55
-     - 2.76
+     - 2.77
      - 1.08
-     - 1.49 to 1.62
+     - 1.50 to 1.63
    * - cal.energy_fj
-     - 238.3
+     - 238.2
      - 188.7
-     - 295.4
-     - 236.5 to 240.2
+     - 290.4
+     - 236.5 to 241.0
    * - cal.memory_mv
-     - 0.023
+     - 0.008
      - 0.008
      - 0.023
-     - 0.008 to 0.102
+     - 0.008 to 0.133
    * - hold.droop_mv
      - 0.211
-     - 0.195
+     - 0.192
      - 0.236
-     - 0.211
+     - 0.210 to 0.211
    * - hold.droop_mv at 1.62 V (ff only)
      -
      -
-     - 0.525
-     - 0.412 to 0.650 at ff
+     - 0.481
+     - 0.427 to 0.529 at ff
    * - native offset (mV, information)
      - -0.71
-     - -0.45
+     - -0.49
      - -0.60
-     - -25.9 to 17.2
+     - -27.5 to 27.7
 
-The decap devices come first in the extracted netlist, so every Monte Carlo sample is a new
-draw against the landing before, and the drawing of 92 gates drew yet another set. On that
-drawing's run (``signoff run`` on its working tree, the same design otherwise) the memory over
-40 samples read at most 0.086 mV, against 0.273 mV in the landing before, and the residual
-missed in one sample, whose native offset of -35.6 mV left its null 10.3 mV inside the bottom
-end of its trim range. Its calibration from power-up ended 3.38 mV short: the last coarse step
-inward moved TP - TN by 135 mV, the outward ones near the clamp 42 to 62 mV, and all 48 fine
-steps then went the same way and recovered only 91 mV (a copy of the sample's deck cut to the
-power-up case, run under signoff's init, with TP, TN and the decisions written each cycle).
-With 0.5 Ohm and 100 pF at the pin the same case read 3.04 mV, so the VTRIM drive is not the
-cause. This is the geometric approach to the clamp of design review C4, at a null inside the
-range, and issue 14 takes it up. The draw of this landing has no sample that far out.
+The rows of the crossings read, in the same run: residual 0.79 mV at ff, 85 C, 1.62 V and 0.74 mV
+at ff, -40 C, 1.95 V; at VCM 0.95 V and 1.05 V, residual 0.98 and 0.76 mV at ss_cold and 0.54 and
+0.74 mV at ff_hot, decision time 2.88 and 2.68 ns at ss_cold, and energy 288.0 and 294.1 fJ at
+ff_hot.
 
-Sample 25 reads a fine step of 0.034 mV up and 0.479 mV down, so its step ratio is 171.5, and
-a memory of 0.102 mV. A copy of its deck cut to the first six stages read the same at the
-deck's ``reltol=3e-4``, and 0.368 and 0.242 mV and a memory of 0.039 mV at ``reltol=1e-4``. The
-misses are the deck's reading of the trip point at mid-trim (see Memory), which issue 15 weighs
-against the CI budget; both rows stand in ``signoff/pending``.
+The pump logic and the coarse kick capacitors changed sizes, which changed the extracted
+netlist's device order, so the 40 samples are a new draw against the landing before. Sample 8
+reads a fine step of 0.514 mV up and 0.389 mV down, and samples 14 and 29 a memory of 0.133 mV;
+five samples read more than 0.1 mV. Copies of these three decks cut to their first six stages,
+run under signoff's init, read the same at the deck's ``reltol=3e-4``, and at ``reltol=1e-4``
+fine steps of 0.30 to 0.36 mV and memories of 0.008 to 0.039 mV. The misses are therefore the
+deck's reading of the trip point, about +-0.05 mV at ``reltol=3e-4``, and both rows stand in
+``signoff/pending``. An ``option reltol=1e-4`` given after the transient's first stop changed no
+figure of sample 8, so the tolerance cannot be tightened for the early stages alone; issue 15
+weighs the whole deck's tolerance against the CI budget.
 
 The block measures 8955 um2, most of it the two 39 um storage capacitors. The specification's
 stretch row for area (2500 um2) gates nothing, so its bound stands as a goal in
 ``signoff/comparator_sky130.toml`` and the miss is open in ``signoff/pending``.
 
-The common-mode drift in hold is -0.21 mV per 100 us at tt and -0.35 mV at ff and 1.62 V with
-VCM at 1.05 V (3.5 V/s, the landing before), so with dTCM = 10 mV T_full is about 2.9 ms at
-85 C.
+The common-mode drift in hold is -0.21 mV per 100 us at tt and -0.36 mV at ff and 1.62 V with
+VCM at 1.05 V (3.6 V/s), so with dTCM = 10 mV T_full is about 2.8 ms at 85 C.
 
-In the same CI run the fault ``storage_cap_quarter`` is caught by the fine step (0.96 to
-1.32 mV), and ``input_w_half`` by the residual (17.3 to 29.1 mV), because its native offset lies
+In the same CI run the fault ``storage_cap_quarter`` is caught by the fine step (1.02 to
+1.32 mV), and ``input_w_half`` by the residual (18.2 to 30.6 mV), because its native offset lies
 beyond the clamped range. ``storage_switch_min_l`` sets every storage switch at the kit's
-minimum length and is caught by the low-supply droop, 5.76 mV against 1 mV. With the quartered
+minimum length and is caught by the low-supply droop, 5.53 mV against 1 mV. With the quartered
 storage capacitors the VTRIM capacitor no longer fits under the plates, so in that copy it
 stands on the pump capacitors' row and rises above them.
 

@@ -1,26 +1,15 @@
 import re
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import launch
 import pytest
-from printed import read_figures
+from printed import read_values
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "comparator" / "cal.sp"
 CONFIG = ROOT / "tests" / "cases" / "cal_bench.toml"
-FIGURES = ("residual_mv", "settle_cycles", "span_mv", "step_mv", "step_ratio", "tdec_ns", "energy_fj", "memory_mv")
-INFORMATION = (
-    "native_mv", "trip_top_mv", "trip_bottom_mv",
-    "fine_up_mv", "fine_down_mv", "coarse_up_mv", "coarse_down_mv",
-    "settle_power_up", "settle_from_top", "settle_from_bottom", "settle_near_top", "settle_near_bottom",
-    "residual_power_up_mv", "residual_from_top_mv", "residual_from_bottom_mv",
-    "residual_near_top_mv", "residual_near_bottom_mv",
-    "residual_common_up_mv", "residual_common_down_mv", "residual_common_low_mv", "residual_common_high_mv",
-    "residual_refresh_up_mv", "residual_refresh_down_mv",
-    "memory_up_mv", "memory_down_mv",
-)
-PRINTED = FIGURES + INFORMATION
 COLUMNS = ("reset", "cal", "fast", "input", "common", "end", "keep", "restart", "before")
 DUT = "xdut VDD VSS CLK INP INN"
 DUT_LINE = "^" + DUT
@@ -32,9 +21,7 @@ PLANT_UP_MV = 0.12
 PLANT_DOWN_MV = 0.3
 CORES = 3
 
-
-def figures(text, names=PRINTED):
-    return read_figures(text, names)
+Run = namedtuple("Run", "text values")
 
 
 def stage_ends(text):
@@ -69,7 +56,8 @@ def simulate(folder, *edits, sampled=False):
     ]
     result = launch.run(command, ROOT, 1200)
     assert result.returncode == 0, result.stdout + result.stderr
-    return (folder / "run" / "spec" / "cal" / "tt" / "run.log").read_text()
+    text = (folder / "run" / "spec" / "cal" / "tt" / "run.log").read_text()
+    return Run(text, read_values(folder / "run" / "spec" / "values.csv", config))
 
 
 # DECK EDITS
@@ -160,43 +148,45 @@ def runs(tmp_path_factory):
 
 
 def log(runs, name):
-    return runs[name].result()
+    return runs[name].result().text
+
+
+def values(runs, name):
+    return runs[name].result().values
 
 
 # EVERY FIGURE
 @pytest.mark.parametrize("name", ["nominal", "unbracketed", "programmed"])
 def test_every_figure_is_printed(runs, name):
-    values = figures(log(runs, name))
-    assert 1 <= values["settle_cycles"] <= 65
-    assert values["tdec_ns"] > 0
+    figures = values(runs, name)
+    assert 1 <= figures["settle_cycles"] <= 65
+    assert figures["tdec_ns"] > 0
 
 
 def test_sample_leaves_out_the_common_mode_ends(runs):
-    text = log(runs, "sampled")
-    values = figures(text, FIGURES + ("residual_common_up_mv", "residual_common_down_mv"))
-    assert values["residual_mv"] >= values["residual_common_up_mv"]
+    text, figures = log(runs, "sampled"), values(runs, "sampled")
+    assert figures["residual_mv"] >= figures["residual_common_up_mv"]
     assert "residual_common_low_mv" not in text
     assert "residual_common_high_mv" not in text
 
 
 # TRIP POINT
 def test_series_offset_is_found(runs):
-    moved = figures(log(runs, "shifted"))["native_mv"] - figures(log(runs, "nominal"))["native_mv"]
+    moved = values(runs, "shifted")["native_mv"] - values(runs, "nominal")["native_mv"]
     assert moved == pytest.approx(5, abs=0.05)
 
 
 def test_unbracketed_trip_prints_the_edge(runs):
-    values = figures(log(runs, "unbracketed"))
-    assert values["native_mv"] == pytest.approx(200, abs=1e-6)
-    assert values["trip_top_mv"] == pytest.approx(-200, abs=1e-6)
-    assert values["trip_bottom_mv"] == pytest.approx(-200, abs=1e-6)
-    assert values["settle_cycles"] == 65
+    figures = values(runs, "unbracketed")
+    assert figures["native_mv"] == pytest.approx(200, abs=1e-6)
+    assert figures["trip_top_mv"] == pytest.approx(-200, abs=1e-6)
+    assert figures["trip_bottom_mv"] == pytest.approx(-200, abs=1e-6)
+    assert figures["settle_cycles"] == 65
 
 
 # MEMORY
 def test_nominal_schematic_has_no_memory(runs):
-    values = figures(log(runs, "nominal"))
-    assert values["memory_mv"] < 0.02
+    assert values(runs, "nominal")["memory_mv"] < 0.02
 
 
 @pytest.mark.parametrize("name, up, down", [
@@ -204,18 +194,18 @@ def test_nominal_schematic_has_no_memory(runs):
     ("loaded", 0, PLANT_DOWN_MV),
 ])
 def test_planted_memory_is_found(runs, name, up, down):
-    values = figures(log(runs, name))
-    assert values["memory_up_mv"] == pytest.approx(up, abs=0.02)
-    assert values["memory_down_mv"] == pytest.approx(down, abs=0.02)
-    assert values["memory_mv"] == pytest.approx(max(up, down), abs=0.02)
-    assert values["memory_mv"] > MEMORY_LIMIT_MV
+    figures = values(runs, name)
+    assert figures["memory_up_mv"] == pytest.approx(up, abs=0.02)
+    assert figures["memory_down_mv"] == pytest.approx(down, abs=0.02)
+    assert figures["memory_mv"] == pytest.approx(max(up, down), abs=0.02)
+    assert figures["memory_mv"] > MEMORY_LIMIT_MV
 
 
 # CALIBRATION
 def test_no_reversal_prints_65(runs):
-    values = figures(log(runs, "programmed"))
-    assert values["settle_from_top"] == 65
-    assert values["settle_cycles"] == 65
+    figures = values(runs, "programmed")
+    assert figures["settle_from_top"] == 65
+    assert figures["settle_cycles"] == 65
 
 
 def test_programmed_offset_keeps_its_sign(runs):
@@ -232,8 +222,7 @@ def test_trim_survives_bisection_and_restart(runs):
 
 
 def test_fine_step_follows_trim_gain(runs):
-    text = log(runs, "programmed")
-    values, trips = figures(text), stage_ends(text)
+    figures, trips = values(runs, "programmed"), stage_ends(log(runs, "programmed"))
 
     def difference(stage):
         return trips[stage][1] - trips[stage][2]
@@ -245,16 +234,15 @@ def test_fine_step_follows_trim_gain(runs):
     moved = 1e3 * (trips["fine_up"][0] - trips["mid_trim"][0])
     assert expected > 0
     assert moved == pytest.approx(expected, rel=0.1)
-    assert values["fine_up_mv"] == pytest.approx(moved, abs=0.01)
-    assert values["step_mv"] >= values["fine_up_mv"]
+    assert figures["fine_up_mv"] == pytest.approx(moved, abs=0.01)
+    assert figures["step_mv"] >= figures["fine_up_mv"]
 
 
 # A listed miss in signoff/pending: with the lower coarse clamp each end read 33.5 mV from
 # mid-trim against 37.4 mV from the gain at mid-trim, 10.6 % apart.
 @pytest.mark.xfail(reason="listed miss in signoff/pending")
 def test_span_follows_trim_gain(runs):
-    text = log(runs, "programmed")
-    values, trips = figures(text), stage_ends(text)
+    figures, trips = values(runs, "programmed"), stage_ends(log(runs, "programmed"))
 
     def difference(stage):
         return trips[stage][1] - trips[stage][2]
@@ -263,8 +251,8 @@ def test_span_follows_trim_gain(runs):
     top = 1e3 * (trips["to_top"][0] - trips["mid_trim"][0])
     bottom = 1e3 * (trips["to_bottom"][0] - trips["mid_trim"][0])
     assert top > 0 > bottom
-    assert values["trip_top_mv"] == pytest.approx(1e3 * trips["to_top"][0], abs=0.01)
-    assert values["span_mv"] == pytest.approx(min(top, -bottom), abs=0.01)
+    assert figures["trip_top_mv"] == pytest.approx(1e3 * trips["to_top"][0], abs=0.01)
+    assert figures["span_mv"] == pytest.approx(min(top, -bottom), abs=0.01)
     # The coarse pump stops at about VTRIM +- a seventh of the supply, so TP - TN spans about 0.53 V.
     for stage, trip in (("to_top", top), ("to_bottom", bottom)):
         expected = 1e3 * gain * (difference(stage) - difference("mid_trim"))
@@ -275,45 +263,18 @@ def test_span_follows_trim_gain(runs):
 def test_known_capacitor_adds_cv2(runs):
     # The bench's clock driver charges the added 100 fF from 0 to VDD once per decision and
     # draws C x VDD from its supply, so the figure grows by C x VDD^2 = 324 fJ.
-    added = figures(log(runs, "loaded"))["energy_fj"] - figures(log(runs, "nominal"))["energy_fj"]
+    added = values(runs, "loaded")["energy_fj"] - values(runs, "nominal")["energy_fj"]
     assert added == pytest.approx(100 * VDD**2, rel=0.1)
 
 
 # DECISION TIME
 def test_decision_time_holds_at_fine_step(runs):
-    nominal, fine = figures(log(runs, "nominal")), figures(log(runs, "fine"))
+    nominal, fine = values(runs, "nominal"), values(runs, "fine")
     assert nominal["tdec_ns"] == pytest.approx(fine["tdec_ns"], rel=0.05)
     assert nominal["energy_fj"] == pytest.approx(fine["energy_fj"], rel=0.03)
 
 
-# FIGURE PARSER
-def test_parser_reads_printed_figures():
-    text = "native_mv = -1.25e+00\ntdec_ns = 5.5e-01\nsettle_cycles = 65\n"
-    assert figures(text, ("native_mv", "tdec_ns", "settle_cycles")) == {
-        "native_mv": -1.25, "tdec_ns": 0.55, "settle_cycles": 65.0}
-
-
-def test_parser_needs_every_figure():
-    text = "".join(f"{name} = 1.0\n" for name in PRINTED)
-    assert figures(text)["residual_mv"] == 1.0
-    with pytest.raises(ValueError, match="span_mv"):
-        figures(text.replace("span_mv = 1.0\n", ""))
-    with pytest.raises(ValueError, match="memory_mv"):
-        figures(text.replace("memory_mv = 1.0\n", ""))
-
-
-@pytest.mark.parametrize("text", [
-    "residual_mv = 0\ntdec_ns = 0.5\n",
-    "residual_mv = 0\ntdec_ns = 0.5\nenergy_fj =\n",
-    "residual_mv = 0\ntdec_ns = garbage\nenergy_fj = 166\n",
-    "residual_mv = nan\ntdec_ns = 0.5\nenergy_fj = 166\n",
-    "residual_mv = 0\ntdec_ns = inf\nenergy_fj = 166\n",
-])
-def test_parser_refuses_missing_or_garbled(text):
-    with pytest.raises(ValueError):
-        figures(text, ("residual_mv", "tdec_ns", "energy_fj"))
-
-
+# STAGE REPORT
 def test_stage_report_is_read():
     text = "TRIM mid_trim 1.52588e-05 0.999969 0.999969\nTRIM fine_up 0.000389 0.998283 1.00165\n"
     assert stage_ends(text)["fine_up"] == (0.000389, 0.998283, 1.00165)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import launch
 import pytest
-from printed import read_figures
+from printed import read_values
 
 from rotrim.block import comparator
 
@@ -30,10 +30,6 @@ STORAGE = 2e-15 * SIDE ** 2
 # pulls TN up by VDD - TN, moves the common mode more than its CLK low hold does.
 LEAK = round(51e9 * (37.15 / SIDE) ** 2, -8)
 LEAK_TN = round(LEAK / 7, -8)
-
-
-def figures(text, names=FIGURES):
-    return read_figures(text, names)
 
 
 def simulate(folder, *edits, netlist_line=None):
@@ -66,7 +62,9 @@ def simulate(folder, *edits, netlist_line=None):
     assert result.returncode == 0, result.stdout + result.stderr
     logs = list((folder / "run" / "spec" / "hold").glob("*/run.log"))
     assert len(logs) == 1, f"expected one run, found {logs}"
-    return figures(logs[0].read_text())
+    values = read_values(folder / "run" / "spec" / "values.csv", config)
+    assert set(values) == set(FIGURES), sorted(values)
+    return values
 
 
 def droop_limit():
@@ -169,29 +167,3 @@ def test_cm_drift_keeps_the_sign_of_the_larger_hold(nominal, leak_tp, leak_tn):
         assert values["cm_drift_mv"] == pytest.approx(larger_cm(values), rel=1e-6)
     assert leak_tp["cm_drift_mv"] < -0.5
     assert leak_tn["cm_drift_mv"] > 0.4
-
-
-# FIGURE PARSER
-def test_parser_reads_printed_figures():
-    text = "\n".join(f"{name} = {index}.5e-02" for index, name in enumerate(FIGURES)) + "\n"
-    values = figures(text)
-    assert values["tp_start_v"] == 0.005
-    assert values["cm_drift_mv"] == pytest.approx(0.085)
-
-
-def printed(**changes):
-    values = {name: "1.0e-02" for name in FIGURES} | changes
-    return "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None)
-
-
-@pytest.mark.parametrize("text", [
-    printed(droop_mv=None),
-    printed(droop_gmin17_mv=None),
-    printed(cm_drift_mv=""),
-    printed(droop_mv="garbage"),
-    printed(tn_clk_high_mv="nan"),
-    printed(tp_start_v="inf"),
-])
-def test_parser_refuses_missing_or_garbled(text):
-    with pytest.raises(ValueError):
-        figures(text)
