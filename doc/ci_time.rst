@@ -98,6 +98,18 @@ Each landing records the wall time of ``.ci/run`` per configuration, faults incl
        runs, six of them for the crossing rows, and 84 hold runs), faults 8.8 (its verdict failed
        on two pending rows that the next commit sets right)
      - 48.1
+   * - faster pump logic, lower coarse clamp, crossing rows (commit b5fe53d)
+     - 2 cores (``taskset -c 0,1``), beside the 6-core runs of b5fe53d and 935ef21 and single
+       ``signoff sim`` runs
+     - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 10.1, spec 93.2,
+       faults 12.1 (the same two pending rows failed its verdict)
+     - 115.8, an upper figure because other runs shared the machine: over the 100 of the budget
+       table, and 5 minutes under CI's hard 120
+   * - pending rows and figures, bench tests on values.csv (commit 935ef21)
+     - 6 cores (``taskset -c 2-7``), beside the 2-core run above
+     - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 7.3, spec 31.0,
+       faults 8.1; SIGNOFF OPEN
+     - 46.7
 
 Each cal run simulates about 990 clock cycles with tight tolerances (``trtol=1``,
 ``reltol=3e-4``), which the trip point needs at a 100 ps print step. The 40 mismatch samples of

@@ -279,8 +279,9 @@ def build(kit):
     # while both are, and the kicks follow pulse_late, so a kick is undone only after the
     # storage switches have opened. With minimum gates the coarse switches closed 4.5 ns into
     # the 5 ns reset phase at ss_cold, so the delay inverters, the store NAND and the
-    # inverters that drive switches and kicks are three times as wide. The gates on the clock
-    # and on OUTP and OUTN stay minimum, because those nets toggle while CAL is low.
+    # inverters that drive the switches are three times as wide, and so are the PMOS of the
+    # kick buffers. The gates on the clock and on OUTP and OUTN stay minimum, because those
+    # nets toggle while CAL is low.
     def inverter(name, size_n, size_p, out, inp):
         nmos(f"{name}_n", size_n, out, inp, "VSS")
         pmos(f"{name}_p", size_p, out, inp, "VDD")
