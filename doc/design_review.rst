@@ -121,8 +121,8 @@ The run that shows each is named here. C2 waits for the trim store.
      - The protocol is also run with the input held 2 mV inside each measured end. On the
        extracted layout the fine pump reached only a tenth to two fifths beyond the coarse
        clamp, so the coarse kick capacitors are smaller (5.9 um) and the ends stand further
-       inside the fine pump's reach, and the pump logic is faster, so the coarse shares finish
-       at ss_cold
+       inside the fine pump's reach, and the pump logic is faster, so the coarse switches close
+       about a nanosecond earlier at ss_cold
      - bench ``cal`` runs the protocol 2 mV inside each measured end
        (``residual_near_top_mv``, ``residual_near_bottom_mv``), at the corners, over the
        samples and, as rows of the project's own, at ff with 85 C and 1.62 V, at ff with
