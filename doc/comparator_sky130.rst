@@ -186,14 +186,16 @@ netlist. They showed two causes.
   shared its charge with the trim node for about 1.5 ns, and each share went only about half
   way, so the 16 coarse cycles left the node 93 mV of TP - TN short
   of the clamp. With the gates after ``pulse`` three times as wide the switches close 3.5 to
-  4 ns after the edge, and the miss fell to 2.6 mV. A wider NMOS coarse switch (4.0 um) added
-  nothing.
+  4 ns after the edge, and the miss fell to 2.6 mV (``signoff sim`` of bench ``cal`` at that point
+  on the extracted netlist of the trial). A wider NMOS coarse switch (4.0 um) added nothing
+  (2.76 mV in the same kind of run).
 - The fine pump reaches little beyond the coarse clamp. The fine pump node carries about 17 fF,
-  of which the two kick capacitors are about 2.8 fF each and the wiring 8.7 fF, so a kick moves
-  it by only 0.31 V up and 0.39 V down at tt, against a coarse clamp 0.27 to 0.29 V from VTRIM.
-  In a trial with every pump gate four times as wide, TN stood at 1.266 V through all 48 fine
-  cycles of the case near the top end at tt, with the fine pump node kicked to 1.309 V. That
-  trial missed by 1.84 mV at tt, so faster logic alone does not reach the ends.
+  of which the two kick capacitors are about 2.8 fF each and the wiring 8.7 fF (the extracted
+  netlist). In a trial with every pump gate four times as wide, a cut copy of its tt deck showed
+  a kick of only 0.31 V up and 0.39 V down, against a coarse clamp 0.27 to 0.29 V from VTRIM, and
+  TN stood at 1.266 V through all 48 fine cycles of the case near the top end, with the fine
+  pump node kicked to 1.309 V. That trial missed by 1.84 mV at tt (``signoff sim`` on its
+  extracted netlist), so faster logic alone does not reach the ends.
 
 The fine pump's reach is set by its kick capacitors against the node's wiring and junctions, and
 its step by its kick capacitors against the storage capacitor, which the fine step row bounds.
@@ -226,7 +228,8 @@ bench ``cal`` on each trial's extracted netlist, no mismatch, with the faster pu
      - 32.0
      - 0.62
 
-The span at ss, 85 C and 1.62 V is the smallest in the ranges (35.6 mV in the landing before), so
+The span at ss, 85 C and 1.62 V is the smallest of the points we ran (35.6 mV in the landing
+before, ``signoff sim`` on the extracted netlist of commit 075b9e9), so
 5.9 um keeps 2.8 mV above the 30 mV row there and 0.5 mV below the residual row at ss_cold with
 VCM at 0.95 V.
 
@@ -235,7 +238,8 @@ Crossings
 
 The three sign-off corners do not reach every point that the ranges allow, so we ran bench
 ``cal`` once at the crossings of process, temperature, supply, common mode and passives,
-without mismatch, on the extracted netlist of this landing (``make crossings``, which runs
+without mismatch, on the extracted netlist of the working tree committed as b5fe53d, whose
+design main still has (``make crossings``, which runs
 ``signoff sim benches/comparator/crossings.toml cal`` and ``hold`` over the corners of that
 file, and ``cal`` at both ends of the common-mode range at the three corners). A process
 crossing is calibrated at VCM 1.0 V, and the passives are the kit's resistor and capacitor
@@ -556,19 +560,21 @@ is undone only after the storage switches have opened. The kick NANDs, which rea
 sit beside the SR latch and use minimum devices, because the outputs toggle on every decision.
 With CAL low nothing in the pump switches.
 
-The gates after ``pulse`` are three times the minimum width, because with minimum gates the
+The delay inverters, the store NAND and the switch drivers are three times the minimum width,
+and so are the PMOS of the kick buffers, because with minimum gates the
 coarse switches closed only 4.5 ns after the falling clock edge at ss_cold and VCM 0.95 V, and
 the pump nodes shared their charge for about 1.5 ns of the 5 ns reset phase (see Calibration
-near the ends). The NOR that reads the clock stays minimum, since a wider gate on the clock
-costs about 4 fJ per cycle at ff_hot.
+near the ends). The NOR that reads the clock stays minimum, since a gate three times as wide
+adds about 1 fF to the clock, which is about 4 fJ per cycle at 1.95 V (an estimate from its
+gate area, not a run).
 
 Every PMOS in the pump logic that is off while CAL is low has a length of 0.2 um. At ff and
 85 C a PMOS of 0.15 um leaks 49 nA per um with 1.95 V across it, one of 0.2 um 0.13 nA, and one
 of 0.18 um 2.4 nA, while at ss and -40 C the 0.2 um device carries 63 % of the current of the
 0.15 um one (DC runs of one 1 um device of ``sky130_fd_pr__pfet_01v8`` under the kit's ff and ss
 corners). The energy row counts this leakage in every cycle. With the wider gates at 0.15 um
-the energy at ff_hot rose by 2.6 fJ; at 0.2 um it fell by about 5 fJ against the landing
-before.
+the energy at ff_hot read 297.7 fJ (``signoff sim`` of that trial), against 295.4 fJ in the CI
+run of be63310; at 0.2 um it read 290.4 fJ in the CI run of b5fe53d.
 
 Sizes
 -----
