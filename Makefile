@@ -5,6 +5,7 @@ KITS := sky130
 LAYOUT_KITS := sky130
 CONFIGS := $(foreach kit,$(KITS),signoff/comparator_$(kit).toml)
 SAMPLES ?= 200
+CORNER ?= tt
 JOBS ?= 2
 CROSSINGS := ss_hot,ss_cold_high_supply,ff_hot_low_supply,ff_cold,ff_cold_low_supply,ss_cold_fast_passives,ff_hot_slow_passives
 
@@ -44,8 +45,9 @@ crossings: setup gds
 	signoff sim benches/comparator/crossings.toml cal --corner tt,ss_cold,ff_hot --at vcm=0.95,1.05 --samples 0 -j $(JOBS) --out build/crossings/common_mode
 	signoff sim benches/comparator/crossings.toml hold --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/hold
 
+# Bench cal with mismatch at one corner: make mc CORNER=ss_cold SAMPLES=40
 mc: setup gds
-	$(foreach config,$(CONFIGS),signoff sim $(config) cal --samples $(SAMPLES) &&) true
+	$(foreach config,$(CONFIGS),signoff sim $(config) cal --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) --out build/mc/$(basename $(notdir $(config)))/$(CORNER) &&) true
 
 # The switch study: channel leakage of the trim-node switches in hold at ff, 85 C and 1.62 V.
 study:

@@ -41,8 +41,8 @@ def sample_config(folder):
     return config
 
 
-def simulate(folder, *edits, sampled=False):
-    text = DECK.read_text()
+def simulate(folder, *edits, sampled=False, corner="tt", text=None):
+    text = DECK.read_text() if text is None else text
     for pattern, new in edits:
         text, count = re.subn(pattern, new, text, flags=re.MULTILINE)
         assert count == 1, f"the deck no longer holds exactly one {pattern!r}"
@@ -51,12 +51,12 @@ def simulate(folder, *edits, sampled=False):
     deck.write_text(text)
     config = sample_config(folder) if sampled else CONFIG
     command = [
-        "signoff", "sim", str(config), "cal", "--schematic", "--corner", "tt",
+        "signoff", "sim", str(config), "cal", "--schematic", "--corner", corner,
         "--samples", "0", "--seed", "1", "-D", f"deck={deck}", "--out", str(folder / "run"),
     ]
     result = launch.run(command, ROOT, 1200)
     assert result.returncode == 0, result.stdout + result.stderr
-    text = (folder / "run" / "spec" / "cal" / "tt" / "run.log").read_text()
+    text = (folder / "run" / "spec" / "cal" / corner / "run.log").read_text()
     return Run(text, read_values(folder / "run" / "spec" / "values.csv", config))
 
 

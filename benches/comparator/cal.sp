@@ -103,9 +103,13 @@ let window = 4m
 * and then bisects the trip point with CAL low. The end column holds the input 2 mV inside the
 * trip point at the top (1) or bottom (-1) end of the trim range instead. keep saves TP and TN,
 * and restart starts a new transient from them, both moved up (1) or down (-1) by dTCM.
-* RST is held 200 ns where the trim is near mid-trim and 500 ns where it was left near an end.
-* At power-up it is high from time 0, so 49 reset cycles hold it for 506 ns. coarse_up and
-* to_top together make 64 coarse cycles from mid-trim, as do coarse_down and to_bottom.
+* Every stage whose step or trip point is read against mid_trim is reset for 1.2 us, eight time
+* constants of the reset path at its slowest point of the ranges (ss, -40 C, 1.62 V, VTRIM
+* 0.95 V, bench reset), so that a calibrated trim or an end leaves less than the bisection's
+* resolution. A calibration that only needs a start near mid-trim is reset for 200 ns, or 500 ns
+* after an end. At power-up RST is high from time 0, so 49 reset cycles hold it for 506 ns.
+* coarse_up and to_top together make 64 coarse cycles from mid-trim, as do coarse_down and
+* to_bottom.
 * The memory stages bisect the calibrated trip point of power-up again, at the same trim, with
 * every test cycle preceded by one cycle at +bracket (1) or -bracket (-1) in the before column,
 * windowed around the trip point of power-up.
@@ -116,13 +120,13 @@ let vcm_down = vcm - dvcm
 compose power_up     values  49     64   16    0       $&vcm         0     0     0        0
 compose memory_up    values  0      0    0     0       $&vcm         0     0     0        1
 compose memory_down  values  0      0    0     0       $&vcm         0     0     0        (-1)
-compose mid_trim     values  20     0    0     0       $&vcm         0     0     0        0
+compose mid_trim     values  120    0    0     0       $&vcm         0     0     0        0
 compose fine_up      values  0      1    0     0.2     $&vcm         0     0     0        0
-compose fine_down    values  20     1    0     (-0.2)  $&vcm         0     0     0        0
-compose coarse_up    values  20     1    1     0.2     $&vcm         0     0     0        0
+compose fine_down    values  120    1    0     (-0.2)  $&vcm         0     0     0        0
+compose coarse_up    values  120    1    1     0.2     $&vcm         0     0     0        0
 compose to_top       values  0      63   63    0.2     $&vcm         0     0     0        0
 compose from_top     values  0      64   16    0       $&vcm         0     0     0        0
-compose coarse_down  values  20     1    1     (-0.2)  $&vcm         0     0     0        0
+compose coarse_down  values  120    1    1     (-0.2)  $&vcm         0     0     0        0
 compose to_bottom    values  0      63   63    (-0.2)  $&vcm         0     0     0        0
 compose from_bottom  values  0      64   16    0       $&vcm         0     1     0        0
 compose common_up    values  0      0    0     0       $&vcm_up      0     0     0        0
