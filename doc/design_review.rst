@@ -197,3 +197,57 @@ rows memory and memory_mc (``signoff/comparator_sky130.toml``) hold the change o
 trip point after a cycle at +-200 mV to 0.1 mV at every corner and in every sample.
 ``tests/test_cal_bench.py`` plants a memory of 0.12 mV after positive inputs and one of 0.3 mV
 after negative inputs on the schematic and requires each to be read within 0.02 mV.
+
+Fourth review
+-------------
+
+The fourth review ran the extracted SKY130 comparator at the skewed process corners, at the
+ends of the ranges, with mismatch at ss_cold and with another integration method, and read the
+changed plan. E1 to E7 and E9 are carried by the issues named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Case
+     - Fix in the plan
+     - Run that must show it
+   * - E1, E2, E4
+     - Droop 1.37 mV at fs, 85 C, 1.62 V, VCM 1.05 V, and residual 4.32 mV at sf, -40 C,
+       1.62 V, VCM 0.95 V, where the lever that mended ss_cold costs span at fs
+     - Every non-typical process corner in the crossing grid; each row's worst grid point
+       becomes a row; the near-end residual mended with a lever that keeps the span
+     - ``make crossings`` over the grid, and the rows at the worst points (issue 23). The grid's
+       corners are in ``benches/comparator/crossings.toml``; so far only bench ``reset`` runs
+       over all of them
+   * - E3, E9
+     - The grid's rows and the second kit do not fit CI on two cores, and the residual carries
+       about 0.4 mV of numerical spread
+     - A converged reference of bench ``cal``, the cost cut against it, grid points that
+       replace crossing rows
+     - ``doc/ci_time.rst`` and a fixture in ``tests/cases/`` (issue 22)
+   * - E5
+     - One VTRIM source serves every comparator on a signal
+     - The pin table states the source limit per net and the charge per block
+     - the pin table of this note and of the datasheet (issue 23)
+   * - E6
+     - The SG13G2 switch study is judged only where leakage shows
+     - Every candidate judged also at ss, -40 C, low supply and the bottom of the range
+     - the SG13G2 study (issue 16)
+   * - E7
+     - The redraw from primitives reopens the energy margin
+     - Margin at the grid's worst point, and the grid rerun after every layout change
+     - the energy row at its worst grid point (issues 23 and 11)
+   * - E8
+     - Bench ``cal`` read the step figures at ss_cold from a residue of the calibrated trim:
+       ``mid_trim`` was reset for 200 ns after power-up, against a reset time constant of about
+       100 ns, so the native offset, the steps and the span were read from a state up to a
+       seventh of the calibrated trim away from mid-trim
+     - Every stage read against ``mid_trim`` (``mid_trim``, ``fine_down``, ``coarse_up``,
+       ``coarse_down``) holds RST for 1.2 us, eight time constants at the slowest grid point
+       (139 ns at ss, -40 C, 1.62 V, VTRIM 0.95 V, bench ``reset``)
+     - ``tests/test_cal_reset.py`` plants an input offset of +15 and -15 mV on the schematic at
+       ss_cold: the native offset must move by the plant within 0.1 mV and every step stay
+       within 0.05 mV. A copy of the deck with the old resets
+       (``tests/cases/cal_short_reset.patch``) must fail it. The Monte Carlo at ss_cold and
+       ff_hot (``make mc``) is in ``doc/comparator_sky130.rst``

@@ -103,13 +103,14 @@ let window = 4m
 * and then bisects the trip point with CAL low. The end column holds the input 2 mV inside the
 * trip point at the top (1) or bottom (-1) end of the trim range instead. keep saves TP and TN,
 * and restart starts a new transient from them, both moved up (1) or down (-1) by dTCM.
-* Every stage whose step or trip point is read against mid_trim is reset for 1.2 us, eight time
-* constants of the reset path at its slowest point of the ranges (ss, -40 C, 1.62 V, VTRIM
-* 0.95 V, bench reset), so that a calibrated trim or an end leaves less than the bisection's
-* resolution. A calibration that only needs a start near mid-trim is reset for 200 ns, or 500 ns
-* after an end. At power-up RST is high from time 0, so 49 reset cycles hold it for 506 ns.
-* coarse_up and to_top together make 64 coarse cycles from mid-trim, as do coarse_down and
-* to_bottom.
+* mid_trim and coarse_down are reset for 1.2 us, eight time constants of the reset path at its
+* slowest point of the ranges (ss, -40 C, 1.62 V, VTRIM 0.95 V, bench reset), so that the
+* calibrated trim they follow leaves less than the bisection's resolution. fine_up, fine_down and
+* coarse_up each take one step from the trim that the stage before left, and each step is read
+* against that stage's trip point. A calibration that only needs a start near mid-trim is reset
+* for 200 ns, or 500 ns after an end. At power-up RST is high from time 0, so 49 reset cycles hold
+* it for 506 ns. coarse_up and to_top together make 64 coarse cycles from mid-trim, as do
+* coarse_down and to_bottom.
 * The memory stages bisect the calibrated trip point of power-up again, at the same trim, with
 * every test cycle preceded by one cycle at +bracket (1) or -bracket (-1) in the before column,
 * windowed around the trip point of power-up.
@@ -122,8 +123,8 @@ compose memory_up    values  0      0    0     0       $&vcm         0     0    
 compose memory_down  values  0      0    0     0       $&vcm         0     0     0        (-1)
 compose mid_trim     values  120    0    0     0       $&vcm         0     0     0        0
 compose fine_up      values  0      1    0     0.2     $&vcm         0     0     0        0
-compose fine_down    values  120    1    0     (-0.2)  $&vcm         0     0     0        0
-compose coarse_up    values  120    1    1     0.2     $&vcm         0     0     0        0
+compose fine_down    values  0      1    0     (-0.2)  $&vcm         0     0     0        0
+compose coarse_up    values  0      1    1     0.2     $&vcm         0     0     0        0
 compose to_top       values  0      63   63    0.2     $&vcm         0     0     0        0
 compose from_top     values  0      64   16    0       $&vcm         0     0     0        0
 compose coarse_down  values  120    1    1     (-0.2)  $&vcm         0     0     0        0
@@ -436,8 +437,8 @@ let energy_fj = 1e15 * (-v(VDD)[0] * charge_vdd - v(CLOCKDRIVE)[0] * charge_cloc
 * stays finite.
 let native_mv = -1e3 * trip_mid_trim
 let fine_up_mv = 1e3 * abs(trip_fine_up - trip_mid_trim)
-let fine_down_mv = 1e3 * abs(trip_fine_down - trip_mid_trim)
-let coarse_up_mv = 1e3 * abs(trip_coarse_up - trip_mid_trim)
+let fine_down_mv = 1e3 * abs(trip_fine_down - trip_fine_up)
+let coarse_up_mv = 1e3 * abs(trip_coarse_up - trip_fine_down)
 let coarse_down_mv = 1e3 * abs(trip_coarse_down - trip_mid_trim)
 let step_mv = max(fine_up_mv, fine_down_mv)
 let step_ratio = max(coarse_up_mv, coarse_down_mv) / max(min(fine_up_mv, fine_down_mv), 1e3 * resolution)
