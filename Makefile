@@ -7,8 +7,9 @@ CONFIGS := $(foreach kit,$(KITS),signoff/comparator_$(kit).toml)
 SAMPLES ?= 200
 CORNER ?= tt
 JOBS ?= 2
-CROSSINGS := ss_hot,ss_cold_high_supply,ff_hot_low_supply,ff_cold,ff_cold_low_supply,ss_cold_fast_passives,ff_hot_slow_passives
 GRID := ss_cold,ss_hot,ss_cold_high_supply,ss_hot_high_supply,ff_cold_low_supply,ff_hot_low_supply,ff_cold,ff_hot,sf_cold_low_supply,sf_cold,sf_hot_low_supply,sf_hot,fs_cold_low_supply,fs_cold,fs_hot_low_supply,fs_hot
+HOT := ss_hot,ss_hot_high_supply,ff_hot_low_supply,ff_hot,sf_hot_low_supply,sf_hot,fs_hot_low_supply,fs_hot
+PASSIVES := ss_cold_fast_passives,ff_hot_slow_passives
 
 .PHONY: setup netlist gds signoff test mc study crossings
 
@@ -39,14 +40,15 @@ test: setup
 	$(PYTHON) -m pytest -q
 	$(MAKE) signoff
 
-# Bench cal and bench hold at the crossings of the ranges that sign-off does not run, bench cal
-# at the ends of the common-mode range at every corner, and bench reset over the whole grid of
-# the ranges' ends, outside CI.
+# The grid of the ranges' ends outside CI: bench cal at every non-typical process corner, both
+# supply and temperature ends and both ends of the common-mode range, bench hold at its 85 C
+# half, bench reset over all of it, and bench cal with the passives against the transistors at
+# the two extreme corners.
 crossings: setup gds
-	signoff sim benches/comparator/crossings.toml cal --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/cal
-	signoff sim benches/comparator/crossings.toml cal --corner tt,ss_cold,ff_hot --at vcm=0.95,1.05 --samples 0 -j $(JOBS) --out build/crossings/common_mode
-	signoff sim benches/comparator/crossings.toml hold --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/hold
+	signoff sim benches/comparator/crossings.toml cal --corner $(GRID) --at vcm=0.95,1.05 --samples 0 -j $(JOBS) --out build/crossings/cal
+	signoff sim benches/comparator/crossings.toml hold --corner $(HOT) --at vcm=0.95,1.05 --samples 0 -j $(JOBS) --out build/crossings/hold
 	signoff sim benches/comparator/crossings.toml reset --corner $(GRID) --at vcm=0.95,1.05 --samples 0 -j $(JOBS) --out build/crossings/reset
+	signoff sim benches/comparator/crossings.toml cal --corner $(PASSIVES) --at vcm=0.95,1.05 --samples 0 -j $(JOBS) --out build/crossings/passives
 
 # Bench cal with mismatch at one corner: make mc CORNER=ss_cold SAMPLES=40
 mc: setup gds

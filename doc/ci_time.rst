@@ -165,3 +165,16 @@ effect (a cut copy of sample 8 read the same figures as without it), so a tolera
 only for the whole transient, or for stages moved into transients of their own with ``reset``
 and ``.ic`` of TP and TN.
 
+
+Resets before the step stages
+-----------------------------
+
+Commit ea64543 holds RST for 120 cycles (1.2 us) before ``mid_trim`` and ``coarse_down``
+instead of 20, and none before ``fine_down`` and ``coarse_up``, which had 20 each. That is 160
+reset cycles more in every cal run, corner or sample, on top of about 1150. A reset cycle with
+CLK parked low is the cheapest kind, because nothing switches and the step grows to the deck's
+1 ns. The tt run of the extracted netlist took 402.7 s with the deck before (commit c04bf5c) and
+409.2 s with the mended deck, side by side on one core each of a machine loaded with eight
+Monte Carlo runs (``signoff sim`` of a copy of the configuration with the deck as a variable).
+That is 6.5 s or 1.6 % more, about 0.04 s a reset cycle, so the 49 cal runs of a
+``signoff run`` grow by about 5 core-minutes.

@@ -38,10 +38,15 @@ Pins
 Calibration
 -----------
 
-RST is held for at least 1 us at power-up. The reset gate's time constant into 3 pF is about
-100 ns at ss_cold with VTRIM at 0.95 V (about 30 uS, from a DC run of 1 um devices at 10 mV),
-so 1 us is ten time constants; bench ``cal`` holds RST for 500 ns, and its power-up case reads
-0.12 mV at ss_cold. With the wanted input held,
+RST is held for at least 1 us at power-up. Bench ``reset`` (``benches/comparator/reset.sp``)
+starts TP and TN 0.3 V on either side of VTRIM, beyond both ends of the trim range, holds RST
+high with CLK parked low, and reads TP - TN every 100 ns. Over the grid of the ranges' ends
+(``make crossings``, commit ea64543, extracted netlist) the slowest point is ss, -40 C, 1.62 V
+with VTRIM at 0.95 V, where TP - TN halves every 100 ns (a time constant of 139 ns) and falls
+from 608 mV to 0.3 mV in 0.98 us. The next slowest points take 0.52 to 0.59 us (ss and sf at
+-40 C and 1.62 V, ss at 85 C and 1.62 V), and tt takes 0.15 to 0.24 us. So 1 us is seven time
+constants at the slowest point. Bench ``cal`` holds RST for 500 ns at power-up, and its
+power-up case reads 0.12 mV at ss_cold. With the wanted input held,
 CAL is then high for 64 cycles with FAST high for the first 16. OUTP high moves TP down and TN
 up, so the loop stops where the trip point equals the held input (0 V to cancel the offset, or a
 programmed offset). A refresh is 8 fine cycles.
@@ -810,6 +815,69 @@ the regeneration was under-resolved and the schematic showed a false 3.3 mV trip
 ``hold`` (``benches/comparator/hold.sp``) drives to the top end, then holds 100 us four times from
 ``.ic``: CLK parked low and high, at gmin 1e-15 and 1e-17 S. ``option gmin`` must follow
 ``reset``, or ``reset`` drops it.
+
+The step and span figures are read against ``mid_trim``, the trip point with TP = TN = VTRIM.
+``mid_trim`` follows the power-up calibration, and ``coarse_down`` follows the calibration from
+the top end, so each is reset for 1.2 us, eight time constants at the slowest grid point of bench
+``reset``. From an end of the trim range that leaves about 0.06 mV of TP - TN, or 5 uV at the
+input, against the bisection's 24 uV. ``fine_up``, ``fine_down`` and ``coarse_up`` then take one
+step each from the trim that the stage before left, and each step is read against the trip point
+of that stage, so they need no reset. Until commit 749c2f9 these four stages were reset for
+200 ns each, and at ss_cold that left about a seventh of the calibrated trim on the nodes (design
+review E8). A sample with a large native offset then read its native offset short and its steps
+from a residue. ``tests/test_cal_reset.py`` runs the cut deck (``power_up`` to ``coarse_down``)
+on the schematic at ss_cold with an input offset of +15 mV and of -15 mV, half in series with
+each input, and requires the native offset to move by the plant within 0.1 mV and every step to
+stay within 0.05 mV. The deck before the mend (``tests/cases/cal_short_reset.patch`` applied to
+a copy) must fail it, and does. Its runs on the deck of commit ea64543 read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and planted offset
+     - native_mv
+     - fine_up_mv
+     - fine_down_mv
+     - coarse_up_mv
+     - coarse_down_mv
+   * - mended, none
+     - 0.008
+     - 0.167
+     - 0.147
+     - 3.369
+     - 3.374
+   * - mended, +15 mV
+     - 14.994
+     - 0.138
+     - 0.147
+     - 3.394
+     - 3.402
+   * - mended, -15 mV
+     - -14.994
+     - 0.155
+     - 0.147
+     - 3.394
+     - 3.385
+   * - before the mend, +15 mV
+     - 13.798
+     - 0.138
+     - 1.229
+     - 2.189
+     - 4.354
+   * - before the mend, -15 mV
+     - -13.774
+     - 0.179
+     - 0.985
+     - 4.622
+     - 1.921
+
+A first version of the test put the whole plant on INP (run once on the deck of commit 749c2f9,
+which also reset ``fine_down`` and ``coarse_up`` for 1.2 us). The native offset passed (14.994
+and -14.994 mV), but both coarse steps moved by about 9 % (3.09 mV with +15 mV and 3.70 mV with
+-15 mV, against 3.39 mV). The trip point then sits 7.5 mV above or below the common mode, and at
+ss_cold the input pair's gain follows the common mode that steeply. A threshold mismatch in one
+input device acts like that plant, so a sample with a large native offset reads its steps at a
+common mode shifted by half of it, which is part of the spread of the step rows over mismatch.
 
 Each bisection first tests the two edges of the +-200 mV bracket. A stage whose held input lies
 inside the bracket then tests that input -4 mV and +4 mV, because a calibrated trip point lies a

@@ -39,9 +39,12 @@ not run separately.
 | tests | pytest files, with test configurations in tests/cases and fault patches in tests/faults |
 
 `make gds` writes the layouts to `build/gds/KIT/`; GDS files are never committed.
-`make crossings` runs benches cal and hold once at the crossings of the specification's ranges
-that sign-off does not run (`benches/comparator/crossings.toml`), and `make mc` more Monte
-Carlo samples of bench cal at tt. Both run outside CI and write to `build/`.
+`make crossings` runs benches cal, hold and reset once over the grid of the ends of the
+specification's ranges: every non-typical process corner, both ends of supply, temperature and
+common mode, and the passives against the transistors at ss_cold and ff_hot
+(`benches/comparator/crossings.toml`). `make mc CORNER=ss_cold SAMPLES=40` runs Monte Carlo
+samples of bench cal at one corner (tt and 200 samples unless given). Both run outside CI and
+write to `build/`.
 
 ## Devices
 
