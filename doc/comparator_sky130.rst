@@ -41,7 +41,7 @@ Calibration
 RST is held for at least 1 us at power-up. Bench ``reset`` (``benches/comparator/reset.sp``)
 starts TP and TN 0.3 V on either side of VTRIM, beyond both ends of the trim range, holds RST
 high with CLK parked low, and reads TP - TN every 100 ns. Over the grid of the ranges' ends
-(``make crossings``, commit ea64543, extracted netlist) the slowest point is ss, -40 C, 1.62 V
+(``make crossings`` on commit 0756528, extracted netlist) the slowest point is ss, -40 C, 1.62 V
 with VTRIM at 0.95 V, where TP - TN halves every 100 ns (a time constant of 139 ns) and falls
 from 608 mV to 0.3 mV in 0.98 us. The next slowest points take 0.52 to 0.59 us (ss and sf at
 -40 C and 1.62 V, ss at 85 C and 1.62 V), and tt takes 0.15 to 0.24 us. So 1 us is seven time
@@ -241,14 +241,16 @@ VCM at 0.95 V.
 Crossings
 ---------
 
-The three sign-off corners do not reach every point that the ranges allow, so we ran bench
-``cal`` once at the crossings of process, temperature, supply, common mode and passives,
-without mismatch, on the extracted netlist of the working tree committed as b5fe53d, whose
-design main still has (``make crossings``, which runs
-``signoff sim benches/comparator/crossings.toml cal`` and ``hold`` over the corners of that
-file, and ``cal`` at both ends of the common-mode range at the three corners). A process
-crossing is calibrated at VCM 1.0 V, and the passives are the kit's resistor and capacitor
-corners. Every row is met at every point:
+The three sign-off corners do not reach every point that the ranges allow, so bench ``cal`` runs
+once without mismatch over the grid of the ranges' ends on the extracted netlist: ss, ff, sf and
+fs, each at 1.62 and 1.95 V, -40 and 85 C, and VCM and VTRIM at 0.95 and 1.05 V. A skewed corner
+takes the passives at the end that slows it (high R and C for sf, low for fs). Bench ``hold``
+runs at the 85 C half of the grid, and bench ``reset`` over all of it. ``make crossings`` runs
+them from ``benches/comparator/crossings.toml``. The figures below come from its bench ``cal``
+line on commit 0756528, whose design is that of c04bf5c and whose bench has the mended resets.
+That line ended with status 1 because rows were missed, which stopped make, so the hold, reset
+and passives lines were then run with the same commands. The Makefile now goes on past a missed
+row.
 
 .. list-table::
    :header-rows: 1
@@ -260,108 +262,258 @@ corners. Every row is met at every point:
      - step ratio
      - decision time (ns)
      - energy (fJ)
-   * - ff, -40 C, 1.95 V
-     - 0.74
-     - 53.8
-     - 0.41
-     - 19.4
-     - 1.09
-     - 270.6
-   * - ff, -40 C, 1.62 V
-     - 0.76
-     - 46.3
-     - 0.35
-     - 20.1
-     - 1.55
-     - 188.2
-   * - ff, 85 C, 1.62 V
-     - 0.79
-     - 39.8
-     - 0.33
-     - 19.8
-     - 1.38
-     - 201.5
-   * - ff, 85 C, 1.95 V, high R and C
-     - 0.63
-     - 49.8
-     - 0.44
-     - 17.3
-     - 1.08
-     - 290.5
-   * - ss, -40 C, 1.62 V, low R and C
+   * - ff, -40 C, 1.62 V, VCM 0.95 V
      - 0.84
-     - 36.2
-     - 0.27
-     - 19.1
-     - 2.76
-     - 188.6
-   * - ss, -40 C, 1.95 V
-     - 0.60
-     - 45.3
-     - 0.37
-     - 17.0
-     - 1.78
-     - 270.6
-   * - ss, 85 C, 1.62 V
-     - 0.57
-     - 32.8
-     - 0.28
-     - 17.1
-     - 2.34
-     - 197.8
-   * - ff_hot, VCM 0.95 V
+     - 48.4
+     - 0.366
+     - 19.4
+     - 1.61
+     - 186.1
+   * - ff, -40 C, 1.62 V, VCM 1.05 V
+     - 1.04
+     - 44.9
+     - 0.319
+     - 20.6
+     - 1.51
+     - 190.4
+   * - ff, -40 C, 1.95 V, VCM 0.95 V
+     - 0.79
+     - 56.5
+     - 0.392
+     - 20.2
+     - 1.15
+     - 267.3
+   * - ff, -40 C, 1.95 V, VCM 1.05 V
+     - 0.84
+     - 52.0
+     - 0.397
+     - 19.4
+     - 1.06
+     - 273.7
+   * - ff, 85 C, 1.62 V, VCM 0.95 V
+     - 0.71
+     - 41.2
+     - 0.317
+     - 19.7
+     - 1.43
+     - 199.1
+   * - ff, 85 C, 1.62 V, VCM 1.05 V
+     - 0.45
+     - 38.5
+     - 0.293
+     - 20.5
+     - 1.36
+     - 203.7
+   * - ff, 85 C, 1.95 V, VCM 0.95 V
      - 0.54
      - 49.0
-     - 0.38
-     - 19.0
+     - 0.391
+     - 19.1
      - 1.11
-     - 288.0
-   * - ff_hot, VCM 1.05 V
+     - 287.6
+   * - ff, 85 C, 1.95 V, VCM 1.05 V
      - 0.74
      - 46.2
-     - 0.38
-     - 19.5
+     - 0.366
+     - 19.6
      - 1.05
      - 294.1
-   * - ss_cold, VCM 0.95 V
-     - 0.98
-     - 39.9
+   * - fs, -40 C, 1.62 V, VCM 0.95 V
      - 0.29
-     - 26.6
+     - 39.2
+     - 0.245
+     - 19.5
+     - 2.06
+     - 188.4
+   * - fs, -40 C, 1.62 V, VCM 1.05 V
+     - 0.85
+     - 34.5
+     - 0.246
+     - 19.7
+     - 1.86
+     - 192.7
+   * - fs, -40 C, 1.95 V, VCM 0.95 V
+     - 0.63
+     - 48.0
+     - 0.293
+     - 20.2
+     - 1.51
+     - 272.4
+   * - fs, -40 C, 1.95 V, VCM 1.05 V
+     - 0.45
+     - 42.1
+     - 0.308
+     - 19.8
+     - 1.30
+     - 277.5
+   * - fs, 85 C, 1.62 V, VCM 0.95 V
+     - 0.51
+     - 32.8
+     - 0.244
+     - 19.1
+     - 1.85
+     - 200.0
+   * - fs, 85 C, 1.62 V, VCM 1.05 V
+     - 0.46
+     - 30.1
+     - 0.244
+     - 19.3
+     - 1.72
+     - 205.2
+   * - fs, 85 C, 1.95 V, VCM 0.95 V
+     - 0.41
+     - 40.6
+     - 0.269
+     - 20.6
+     - 1.46
+     - 288.7
+   * - fs, 85 C, 1.95 V, VCM 1.05 V
+     - 0.54
+     - 37.2
+     - 0.277
+     - 20.5
+     - 1.33
+     - 296.8
+   * - sf, -40 C, 1.62 V, VCM 0.95 V
+     - 4.34
+     - 50.8
+     - 0.439
+     - 13.8
+     - 2.54
+     - 183.2
+   * - sf, -40 C, 1.62 V, VCM 1.05 V
+     - 1.13
+     - 47.9
+     - 0.415
+     - 14.3
+     - 2.43
+     - 188.0
+   * - sf, -40 C, 1.95 V, VCM 0.95 V
+     - 0.60
+     - 59.3
+     - 0.513
+     - 17.8
+     - 1.58
+     - 261.2
+   * - sf, -40 C, 1.95 V, VCM 1.05 V
+     - 0.85
+     - 55.1
+     - 0.467
+     - 17.7
+     - 1.50
+     - 267.2
+   * - sf, 85 C, 1.62 V, VCM 0.95 V
+     - 0.71
+     - 43.1
+     - 0.366
+     - 16.9
+     - 1.97
+     - 192.9
+   * - sf, 85 C, 1.62 V, VCM 1.05 V
+     - 0.73
+     - 41.0
+     - 0.366
+     - 16.7
+     - 1.91
+     - 198.0
+   * - sf, 85 C, 1.95 V, VCM 0.95 V
+     - 0.49
+     - 51.7
+     - 0.439
+     - 18.1
+     - 1.44
+     - 276.2
+   * - sf, 85 C, 1.95 V, VCM 1.05 V
+     - 0.54
+     - 48.7
+     - 0.430
+     - 18.0
+     - 1.37
+     - 282.9
+   * - ss, -40 C, 1.62 V, VCM 0.95 V
+     - 0.88
+     - 39.9
+     - 0.296
+     - 13.2
      - 2.88
-     - 186.6
-   * - ss_cold, VCM 1.05 V
+     - 186.5
+   * - ss, -40 C, 1.62 V, VCM 1.05 V
      - 0.76
-     - 36.2
-     - 0.30
-     - 19.0
+     - 36.3
+     - 0.297
+     - 15.0
      - 2.68
      - 191.0
-   * - tt, VCM 0.95 V
-     - 0.59
-     - 44.5
-     - 0.35
-     - 19.5
-     - 1.61
-     - 235.5
-   * - tt, VCM 1.05 V
-     - 0.46
-     - 41.5
-     - 0.34
-     - 19.2
-     - 1.51
-     - 241.0
+   * - ss, -40 C, 1.95 V, VCM 0.95 V
+     - 1.05
+     - 48.5
+     - 0.355
+     - 18.4
+     - 1.88
+     - 267.9
+   * - ss, -40 C, 1.95 V, VCM 1.05 V
+     - 0.41
+     - 43.4
+     - 0.346
+     - 17.9
+     - 1.70
+     - 273.1
+   * - ss, 85 C, 1.62 V, VCM 0.95 V
+     - 0.79
+     - 34.2
+     - 0.284
+     - 16.3
+     - 2.40
+     - 195.7
+   * - ss, 85 C, 1.62 V, VCM 1.05 V
+     - 0.45
+     - 31.8
+     - 0.290
+     - 16.6
+     - 2.29
+     - 200.3
+   * - ss, 85 C, 1.95 V, VCM 0.95 V
+     - 0.84
+     - 41.9
+     - 0.351
+     - 17.5
+     - 1.78
+     - 280.0
+   * - ss, 85 C, 1.95 V, VCM 1.05 V
+     - 0.62
+     - 38.7
+     - 0.317
+     - 19.0
+     - 1.67
+     - 288.1
 
-The smallest span, 32.8 mV, is at ss, 85 C and 1.62 V. The largest residual, 0.98 mV, is the
-programmed offset near the bottom end at ss_cold with VCM at 0.95 V, which the landing before
-missed. Decision time is longest there too (2.88 ns), and energy is largest at ff_hot with VCM at
-1.05 V (294.1 fJ). The project's own rows in ``signoff/comparator_sky130.toml`` keep these points
-in CI: the residual at ff, 85 C, 1.62 V and at ff, -40 C, 1.95 V, and the residual, decision time
-and energy at both ends of the common-mode range at ss_cold and ff_hot.
+Three points miss a row, each the first run of the skewed corners at that point:
 
-Bench ``hold`` at the same crossings, at 85 C as its row states and with VCM and VTRIM at 1.05 V
-(the deck's default), read a droop of 0.19 to 0.48 mV, the largest at 1.62 V with the fast
-process. The Monte Carlo at the extreme corners is not run yet.
+- The programmed offset 2 mV inside the bottom end reads 4.34 mV at sf, -40 C, 1.62 V and VCM
+  0.95 V (residual row, design review E2). At VCM 1.05 V the same corner reads 1.13 mV.
+- The fine step reads 0.513 mV at sf, -40 C, 1.95 V and VCM 0.95 V (0.491 mV up, 0.513 mV
+  down). A copy of that deck cut to its first four stages read 0.491 and 0.513 mV at the deck's
+  ``reltol=3e-4`` and 0.482 and 0.488 mV at ``reltol=1e-4``, so about 0.025 mV of it is the
+  deck's reading and the step itself stands within 2.4 % of the row.
+- Bench ``hold`` reads a droop of 1.367 mV at fs, 85 C, 1.62 V and VCM 1.05 V (TP -1.367 mV,
+  TN -0.229 mV), where ff reads 0.481 mV (design review E1). Every other hot point reads 0.19 to
+  0.30 mV.
+
+The passives against the transistors, run at ss_cold with low R and C and at ff_hot with high R
+and C at both common-mode ends, add a fourth miss. At ss_cold, low R and C, VCM 0.95 V the
+programmed offsets 2 mV inside the ends read 1.85 and 1.99 mV and neither decision reverses
+within 64 cycles, where the kit's high R and C read 0.49 and 0.88 mV. The other three points read
+residuals of 0.32 to 0.98 mV, and their largest energy is 294.3 fJ (ff_hot, high R and C, VCM
+1.05 V). These passives were chosen at the two extreme corners, not at each row's worst grid
+point, which is still to run.
+
+Four more are met by under 5 %: the span of 30.07 mV at fs, 85 C, 1.62 V, VCM 1.05 V, the energy
+of 296.8 fJ at fs, 85 C, 1.95 V, VCM 1.05 V, the decision time of 2.88 ns at ss_cold with VCM
+0.95 V, and the fine step of 0.467 mV at sf, -40 C, 1.95 V, VCM 1.05 V. Each missed point stands
+in ``signoff/pending`` under ``corners:comparator``, and issue 23 mends the design there and
+makes the worst point of each row a row of the project's own. The rows of
+``signoff/comparator_sky130.toml`` at ff, 85 C, 1.62 V, at ff, -40 C, 1.95 V and at the
+common-mode ends of ss_cold and ff_hot are what CI holds of the grid today.
 
 Hold over the supply range
 --------------------------
@@ -699,6 +851,14 @@ capacitor at the pin. The hold figures are at 85 C with VCM and VTRIM at 1.05 V,
 low-supply droop at ff, 85 C, 1.62 V. Every row is met but two Monte Carlo rows, fine_step_mc
 and memory_mc, whose misses are the deck's reading noise (below).
 
+The mended bench of commit ea64543 reads the step and span figures after a full reset (Bench,
+below). The design is unchanged, and at tt and ff_hot, where the reset path is fast, the
+figures barely move. At ss_cold without mismatch the mended bench reads a fine step of 0.317 mV,
+a step ratio of 13.6 and a span of 37.6 mV, against 0.28 mV, 17.7 and 37.6 mV in the table
+(``make mc CORNER=ss_cold SAMPLES=40`` on commit ea64543, whose corner run is without
+mismatch). The Monte Carlo at all three corners on the mended bench is in Monte Carlo at the
+corners, below.
+
 .. list-table::
    :header-rows: 1
 
@@ -802,6 +962,81 @@ the unedited 0.51 mV, because the PMOS of the same gate carries the charge. An N
 store_b floating high for two inverter delays of every pump cycle. No bench row should be relied
 on for that, so ``tests/test_comparator_logic.py`` drives every static gate output of the
 committed netlist through every input state, and it names store_b when that device is removed.
+
+Monte Carlo at the corners
+--------------------------
+
+The specification's Monte Carlo rows run at tt in CI. We ran bench ``cal`` with the same 40
+samples at tt, ss_cold and ff_hot on the extracted netlist of the mended bench (``make mc
+CORNER=tt SAMPLES=40``, then ``ss_cold`` and ``ff_hot``, on commit ea64543 for ss_cold and ff_hot
+and 0756528 for tt, whose design and bench are the same). Each cell gives the worst sample, the
+mean and the number of samples outside the row. The native offsets of the draw span -27.7 to
+28.2 mV. The tt column is a run of its own, not the CI run's, with the same seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - residual_offset_mc (at most 1.5)
+     - 1.23 (sample 8), mean 0.67, 0 outside
+     - 1.24 (sample 8), mean 0.71, 0 outside
+     - 1.26 (sample 14), mean 0.70, 0 outside
+   * - settle_mc (at most 64)
+     - 13 (sample 8), mean 8, 0 outside
+     - 40 (sample 2), mean 12, 0 outside
+     - 12 (sample 8), mean 7, 0 outside
+   * - trim_range_mc (at least 30)
+     - 36.7 (sample 9), mean 42.7, 0 outside
+     - 31.6 (sample 9), mean 37.4, 0 outside
+     - 40.9 (sample 9), mean 47.5, 0 outside
+   * - fine_step_mc (at most 0.5)
+     - 0.537 (sample 8), mean 0.363, 2 outside
+     - 0.408 (sample 18), mean 0.310, 0 outside
+     - 0.465 (sample 18), mean 0.383, 0 outside
+   * - step_ratio_mc (at most 38)
+     - 30.6 (sample 27), mean 18.9, 0 outside
+     - 17.6 (sample 38), mean 14.5, 0 outside
+     - 27.4 (sample 14), mean 19.4, 0 outside
+   * - decision_time_mc (at most 3)
+     - 1.634 (sample 38), mean 1.566, 0 outside
+     - 2.961 (sample 38), mean 2.819, 0 outside
+     - 1.125 (sample 38), mean 1.091, 0 outside
+   * - energy_mc (at most 300)
+     - 241.0 (sample 16), mean 238.6, 0 outside
+     - 192.4 (sample 1), mean 189.0, 0 outside
+     - 294.2 (sample 16), mean 291.0, 0 outside
+   * - memory_mc (at most 0.1)
+     - 0.133 (sample 29), mean 0.042, 5 outside
+     - 0.102 (sample 18), mean 0.029, 1 outside
+     - 0.148 (sample 27), mean 0.049, 5 outside
+
+The steps are met at both extreme corners. The review's own draw, read with the 200 ns resets,
+had missed fine_step_mc in 23 of 40 samples at ss_cold, up to 2.55 mV. With the mended bench the
+steps no longer follow the native offset: the five samples with the largest native offset at
+ss_cold (-27.7 to 25.1 mV) read fine steps of 0.27 to 0.37 mV, against 0.32 mV for the corner
+without mismatch. At tt, samples 8 and 37 read a fine step down of 0.537 mV. Copies of their
+decks cut to ``power_up``, ``mid_trim``, ``fine_up`` and ``fine_down`` read 0.537 and 0.317 mV
+at the deck's ``reltol=3e-4`` and 0.342 and 0.317 mV at ``reltol=1e-4`` (0.445 and 0.323 mV up),
+so these misses too are the deck's reading, and fine_step_mc stays in ``signoff/pending``.
+
+memory_mc is missed at both extreme corners, by sample 18 at ss_cold (0.102 mV) and by five
+samples at ff_hot (up to 0.148 mV, sample 27). Copies of both worst decks cut to ``power_up`` and
+the two memory stages, run under signoff's init, read the same figures at the deck's
+``reltol=3e-4`` and 0.008 mV at ``reltol=1e-4``, as the tt samples of earlier landings did. The
+misses are the deck's reading of the trip point, which issue 22 settles against a converged
+reference, and they stand in ``signoff/pending``.
+
+Decision time at ss_cold is met in every sample, from 2.69 to 2.96 ns, with a mean of 2.82 ns
+and a standard deviation of 0.072 ns. That margin is not enough. The worst sample leaves 1.3 %
+of the row, and 3 ns lies only 2.5 deviations above the mean, so about one sample in 170 of a
+normal spread would miss. The grid's ss_cold point at VCM 0.95 V reads 2.88 ns without mismatch,
+so the samples there would reach further. The levers are the latch's regeneration and the
+output stage at ss_cold, and each costs energy at ff_hot, where the samples reach 294.2 fJ
+(1.9 % under the row). The design has not moved for it in this landing, and the item stands in
+``signoff/pending``.
 
 Bench
 -----
