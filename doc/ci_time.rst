@@ -110,6 +110,19 @@ Each landing records the wall time of ``.ci/run`` per configuration, faults incl
      - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 7.3, spec 31.0,
        faults 8.1; SIGNOFF OPEN
      - 46.7
+   * - bench cal with full resets before the step stages (commit 0756528)
+     - 2 cores (``taskset -c 0,1``), beside Monte Carlo and crossing runs on six cores and then
+       the 6-core run below
+     - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 13.1 (with
+       the six ss_cold runs of ``tests/test_cal_reset.py``), spec 108.5, faults 14.8;
+       SIGNOFF OPEN, exit 0
+     - 136.9, an upper figure because the other six cores were busy throughout: over CI's hard
+       120 and the budget table's 100
+   * - bench cal with full resets before the step stages (commit 4b14019)
+     - 6 cores (``taskset -c 2-7``), beside the 2-core run above for its first 45 minutes
+     - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 9.5, spec 36.3,
+       faults 9.4; SIGNOFF OPEN, exit 0, and it printed signoff/pending
+     - 55.8
 
 Each cal run simulates about 990 clock cycles with tight tolerances (``trtol=1``,
 ``reltol=3e-4``), which the trip point needs at a 100 ps print step. The 40 mismatch samples of
@@ -177,4 +190,10 @@ CLK parked low is the cheapest kind, because nothing switches and the step grows
 409.2 s with the mended deck, side by side on one core each of a machine loaded with eight
 Monte Carlo runs (``signoff sim`` of a copy of the configuration with the deck as a variable).
 That is 6.5 s or 1.6 % more, about 0.04 s a reset cycle, so the 49 cal runs of a
-``signoff run`` grow by about 5 core-minutes.
+``signoff run`` grow by about 5 core-minutes. ``tests/test_cal_reset.py`` adds six cal runs on the
+schematic at ss_cold, cut to six stages, about 80 s of pytest's wall time at three at a time.
+
+The 2-core record of this landing, 136.9 minutes with the other six cores busy, is past CI's
+hard 120. The record of b5fe53d was 115.8 minutes beside lighter runs, and the fourth review
+read 150 minutes for c04bf5c beside its own simulations. Issue 22 cuts the deck's cost; until
+then a CI machine of two cores would not finish this project's ``.ci/run``.

@@ -45,8 +45,12 @@ high with CLK parked low, and reads TP - TN every 100 ns. Over the grid of the r
 with VTRIM at 0.95 V, where TP - TN halves every 100 ns (a time constant of 139 ns) and falls
 from 608 mV to 0.3 mV in 0.98 us. The next slowest points take 0.52 to 0.59 us (ss and sf at
 -40 C and 1.62 V, ss at 85 C and 1.62 V), and tt takes 0.15 to 0.24 us. So 1 us is seven time
-constants at the slowest point. Bench ``cal`` holds RST for 500 ns at power-up, and its
-power-up case reads 0.12 mV at ss_cold. With the wanted input held,
+constants at the slowest point. Two other figures agree within a factor of 1.4. The gate's DC
+conductance of about 30 uS (1 um devices at 10 mV) into 3 pF gives about 100 ns. In the
+planted-offset test (Bench, below) the deck before the mend kept 1.2 mV of a 15 mV calibration
+after 200 ns at ss_cold with VCM 1.0 V on the schematic, which is a time constant of 79 ns,
+between the grid's 76 ns at VCM 1.05 V and 139 ns at 0.95 V. Bench ``cal`` holds RST for 500 ns
+at power-up, and its power-up case reads 0.12 mV at ss_cold. With the wanted input held,
 CAL is then high for 64 cycles with FAST high for the first 16. OUTP high moves TP down and TN
 up, so the loop stops where the trip point equals the held input (0 V to cancel the offset, or a
 programmed offset). A refresh is 8 fine cycles.
