@@ -123,6 +123,11 @@ Each landing records the wall time of ``.ci/run`` per configuration, faults incl
      - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 9.5, spec 36.3,
        faults 9.4; SIGNOFF OPEN, exit 0, and it printed signoff/pending
      - 55.8
+   * - bench cal with full resets before the step stages (commit 4565243)
+     - 8 cores, nothing else running
+     - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 10.6, spec 29.8,
+       faults 9.2; SIGNOFF OPEN, exit 0, and it printed signoff/pending
+     - 50.2
 
 Each cal run simulates about 990 clock cycles with tight tolerances (``trtol=1``,
 ``reltol=3e-4``), which the trip point needs at a 100 ps print step. The 40 mismatch samples of

@@ -47,7 +47,7 @@ from 608 mV to 0.3 mV in 0.98 us. The next slowest points take 0.52 to 0.59 us (
 -40 C and 1.62 V, ss at 85 C and 1.62 V), and tt takes 0.15 to 0.24 us. So 1 us is seven time
 constants at the slowest point. Two other figures agree within a factor of 1.4. The gate's DC
 conductance of about 30 uS (1 um devices at 10 mV) into 3 pF gives about 100 ns. In the
-planted-offset test (Bench, below) the deck before the mend kept 1.2 mV of a 15 mV calibration
+planted-offset test (Bench, below, pytest on the deck of commit ea64543) the deck before the mend kept 1.2 mV of a 15 mV calibration
 after 200 ns at ss_cold with VCM 1.0 V on the schematic, which is a time constant of 79 ns,
 between the grid's 76 ns at VCM 1.05 V and 139 ns at 0.95 V. Bench ``cal`` holds RST for 500 ns
 at power-up, and its power-up case reads 0.12 mV at ss_cold. With the wanted input held,
@@ -1039,8 +1039,8 @@ of the row, and 3 ns lies only 2.5 deviations above the mean, so about one sampl
 normal spread would miss. The grid's ss_cold point at VCM 0.95 V reads 2.88 ns without mismatch,
 so the samples there would reach further. The levers are the latch's regeneration and the
 output stage at ss_cold, and each costs energy at ff_hot, where the samples reach 294.2 fJ
-(1.9 % under the row). The design has not moved for it in this landing, and the item stands in
-``signoff/pending``.
+(1.9 % under the row). The design has not moved for it in this landing. The row is met by every sample, so it has no
+row in ``signoff/pending``, and issue 21 stays open for it.
 
 Bench
 -----
