@@ -128,6 +128,13 @@ Each landing records the wall time of ``.ci/run`` per configuration, faults incl
      - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 10.6, spec 29.8,
        faults 9.2; SIGNOFF OPEN, exit 0, and it printed signoff/pending
      - 50.2
+   * - decision-time change (commit 3a955ce)
+     - 8 cores, beside the Monte Carlo at ss_cold and ff_hot and the crossing grid
+     - ``signoff run`` on the working tree before the commit: spec 59.4, faults 21.2, upper
+       figures because the other runs shared the cores. The 2-core record was not made in this
+       landing: the deck's cycles and the design's device count are unchanged, so it stands
+       where 0756528 left it
+     - not measured for the whole of ``.ci/run``; the landing note gives the fresh-clone run
 
 Each cal run simulates about 990 clock cycles with tight tolerances (``trtol=1``,
 ``reltol=3e-4``), which the trip point needs at a 100 ps print step. The 40 mismatch samples of

@@ -40,16 +40,18 @@ Calibration
 
 RST is held for at least 1 us at power-up. Bench ``reset`` (``benches/comparator/reset.sp``)
 starts TP and TN 0.3 V on either side of VTRIM, beyond both ends of the trim range, holds RST
-high with CLK parked low, and reads TP - TN every 100 ns. Over the grid of the ranges' ends
-(``make crossings`` on commit 0756528, extracted netlist) the slowest point is ss, -40 C, 1.62 V
-with VTRIM at 0.95 V, where TP - TN halves every 100 ns (a time constant of 139 ns) and falls
-from 608 mV to 0.3 mV in 0.98 us. The next slowest points take 0.52 to 0.59 us (ss and sf at
+high with CLK parked low, and reads TP - TN every 100 ns. It takes the time constant from the
+fall through 30 mV and through 30 mV / e, which every corner passes (an earlier version took it
+from the first two readings and failed at the nine fast points, where nothing is left after
+200 ns). Over the grid of the ranges' ends (bench ``reset`` of ``make crossings`` on the
+decision-time change, extracted netlist) the slowest point is ss, -40 C, 1.62 V with VTRIM at
+0.95 V, where the time constant is 134 ns and TP - TN falls from 607 mV to 0.3 mV in 0.98 us. The next slowest points take 0.52 to 0.59 us (ss and sf at
 -40 C and 1.62 V, ss at 85 C and 1.62 V), and tt takes 0.15 to 0.24 us. So 1 us is seven time
 constants at the slowest point. Two other figures agree within a factor of 1.4. The gate's DC
 conductance of about 30 uS (1 um devices at 10 mV) into 3 pF gives about 100 ns. In the
 planted-offset test (Bench, below, pytest on the deck of commit ea64543) the deck before the mend kept 1.2 mV of a 15 mV calibration
 after 200 ns at ss_cold with VCM 1.0 V on the schematic, which is a time constant of 79 ns,
-between the grid's 76 ns at VCM 1.05 V and 139 ns at 0.95 V. Bench ``cal`` holds RST for 500 ns
+between the grid's 72 ns at VCM 1.05 V and 134 ns at 0.95 V. Bench ``cal`` holds RST for 500 ns
 at power-up, and its power-up case reads 0.12 mV at ss_cold. With the wanted input held,
 CAL is then high for 64 cycles with FAST high for the first 16. OUTP high moves TP down and TN
 up, so the loop stops where the trip point equals the held input (0 V to cancel the offset, or a
@@ -251,10 +253,9 @@ fs, each at 1.62 and 1.95 V, -40 and 85 C, and VCM and VTRIM at 0.95 and 1.05 V.
 takes the passives at the end that slows it (high R and C for sf, low for fs). Bench ``hold``
 runs at the 85 C half of the grid, and bench ``reset`` over all of it. ``make crossings`` runs
 them from ``benches/comparator/crossings.toml``. The figures below come from its bench ``cal``
-line on commit 0756528, whose design is that of c04bf5c and whose bench has the mended resets.
-That line ended with status 1 because rows were missed, which stopped make, so the hold, reset
-and passives lines were then run with the same commands. The Makefile now goes on past a missed
-row.
+line, run with the same command on the working tree of the decision-time change (commit
+3a955ce), extracted, 2026-12-24. The hold, reset and passives lines were run with their own
+commands on the same tree.
 
 .. list-table::
    :header-rows: 1
@@ -267,256 +268,253 @@ row.
      - decision time (ns)
      - energy (fJ)
    * - ff, -40 C, 1.62 V, VCM 0.95 V
-     - 0.84
-     - 48.4
-     - 0.366
-     - 19.4
-     - 1.61
-     - 186.1
-   * - ff, -40 C, 1.62 V, VCM 1.05 V
-     - 1.04
-     - 44.9
-     - 0.319
-     - 20.6
-     - 1.51
-     - 190.4
-   * - ff, -40 C, 1.95 V, VCM 0.95 V
      - 0.79
-     - 56.5
-     - 0.392
-     - 20.2
-     - 1.15
-     - 267.3
-   * - ff, -40 C, 1.95 V, VCM 1.05 V
-     - 0.84
-     - 52.0
-     - 0.397
-     - 19.4
+     - 48.4
+     - 0.342
+     - 20.8
+     - 1.48
+     - 185.1
+   * - ff, -40 C, 1.62 V, VCM 1.05 V
+     - 0.51
+     - 44.8
+     - 0.319
+     - 20.7
+     - 1.39
+     - 189.3
+   * - ff, -40 C, 1.95 V, VCM 0.95 V
+     - 0.51
+     - 56.7
+     - 0.417
+     - 19.1
      - 1.06
-     - 273.7
+     - 264.6
+   * - ff, -40 C, 1.95 V, VCM 1.05 V
+     - 1.01
+     - 52.3
+     - 0.406
+     - 19.4
+     - 0.98
+     - 272.7
    * - ff, 85 C, 1.62 V, VCM 0.95 V
-     - 0.71
-     - 41.2
-     - 0.317
-     - 19.7
-     - 1.43
-     - 199.1
+     - 0.68
+     - 41.3
+     - 0.342
+     - 18.3
+     - 1.32
+     - 198.6
    * - ff, 85 C, 1.62 V, VCM 1.05 V
-     - 0.45
-     - 38.5
-     - 0.293
-     - 20.5
-     - 1.36
-     - 203.7
+     - 0.66
+     - 38.7
+     - 0.317
+     - 19.4
+     - 1.26
+     - 203.5
    * - ff, 85 C, 1.95 V, VCM 0.95 V
      - 0.54
      - 49.0
      - 0.391
-     - 19.1
-     - 1.11
-     - 287.6
-   * - ff, 85 C, 1.95 V, VCM 1.05 V
-     - 0.74
-     - 46.2
-     - 0.366
-     - 19.6
+     - 18.8
      - 1.05
-     - 294.1
+     - 286.1
+   * - ff, 85 C, 1.95 V, VCM 1.05 V
+     - 0.68
+     - 46.3
+     - 0.376
+     - 18.9
+     - 0.98
+     - 293.8
    * - fs, -40 C, 1.62 V, VCM 0.95 V
      - 0.29
-     - 39.2
+     - 39.3
      - 0.245
-     - 19.5
-     - 2.06
-     - 188.4
+     - 19.6
+     - 1.93
+     - 187.2
    * - fs, -40 C, 1.62 V, VCM 1.05 V
-     - 0.85
+     - 0.60
      - 34.5
      - 0.246
      - 19.7
-     - 1.86
-     - 192.7
+     - 1.73
+     - 191.5
    * - fs, -40 C, 1.95 V, VCM 0.95 V
-     - 0.63
-     - 48.0
-     - 0.293
-     - 20.2
-     - 1.51
-     - 272.4
+     - 1.21
+     - 47.8
+     - 0.294
+     - 19.7
+     - 1.43
+     - 271.1
    * - fs, -40 C, 1.95 V, VCM 1.05 V
      - 0.45
      - 42.1
-     - 0.308
+     - 0.317
      - 19.8
-     - 1.30
-     - 277.5
+     - 1.22
+     - 276.5
    * - fs, 85 C, 1.62 V, VCM 0.95 V
-     - 0.51
-     - 32.8
+     - 0.48
+     - 32.7
      - 0.244
-     - 19.1
-     - 1.85
-     - 200.0
+     - 20.5
+     - 1.71
+     - 199.3
    * - fs, 85 C, 1.62 V, VCM 1.05 V
-     - 0.46
-     - 30.1
-     - 0.244
-     - 19.3
-     - 1.72
-     - 205.2
+     - 0.34
+     - 30.0
+     - 0.259
+     - 18.6
+     - 1.60
+     - 204.3
    * - fs, 85 C, 1.95 V, VCM 0.95 V
-     - 0.41
+     - 0.43
      - 40.6
-     - 0.269
-     - 20.6
-     - 1.46
-     - 288.7
+     - 0.293
+     - 20.1
+     - 1.38
+     - 288.2
    * - fs, 85 C, 1.95 V, VCM 1.05 V
      - 0.54
      - 37.2
-     - 0.277
-     - 20.5
-     - 1.33
-     - 296.8
+     - 0.294
+     - 18.8
+     - 1.24
+     - 296.1
    * - sf, -40 C, 1.62 V, VCM 0.95 V
-     - 4.34
-     - 50.8
-     - 0.439
-     - 13.8
-     - 2.54
-     - 183.2
-   * - sf, -40 C, 1.62 V, VCM 1.05 V
-     - 1.13
-     - 47.9
+     - 3.99
+     - 50.4
      - 0.415
      - 14.3
-     - 2.43
-     - 188.0
+     - 2.29
+     - 182.8
+   * - sf, -40 C, 1.62 V, VCM 1.05 V
+     - 1.12
+     - 47.8
+     - 0.401
+     - 14.7
+     - 2.17
+     - 187.3
    * - sf, -40 C, 1.95 V, VCM 0.95 V
-     - 0.60
+     - 0.59
      - 59.3
-     - 0.513
+     - 0.491
      - 17.8
-     - 1.58
-     - 261.2
+     - 1.43
+     - 259.9
    * - sf, -40 C, 1.95 V, VCM 1.05 V
-     - 0.85
-     - 55.1
-     - 0.467
-     - 17.7
-     - 1.50
-     - 267.2
+     - 0.84
+     - 54.9
+     - 0.476
+     - 17.8
+     - 1.36
+     - 265.9
    * - sf, 85 C, 1.62 V, VCM 0.95 V
-     - 0.71
-     - 43.1
-     - 0.366
-     - 16.9
-     - 1.97
-     - 192.9
-   * - sf, 85 C, 1.62 V, VCM 1.05 V
-     - 0.73
-     - 41.0
-     - 0.366
-     - 16.7
-     - 1.91
-     - 198.0
-   * - sf, 85 C, 1.95 V, VCM 0.95 V
-     - 0.49
-     - 51.7
-     - 0.439
-     - 18.1
-     - 1.44
-     - 276.2
-   * - sf, 85 C, 1.95 V, VCM 1.05 V
      - 0.54
-     - 48.7
-     - 0.430
-     - 18.0
-     - 1.37
-     - 282.9
-   * - ss, -40 C, 1.62 V, VCM 0.95 V
-     - 0.88
-     - 39.9
-     - 0.296
-     - 13.2
-     - 2.88
-     - 186.5
-   * - ss, -40 C, 1.62 V, VCM 1.05 V
+     - 43.1
+     - 0.391
+     - 16.5
+     - 1.79
+     - 192.7
+   * - sf, 85 C, 1.62 V, VCM 1.05 V
+     - 0.60
+     - 41.0
+     - 0.376
+     - 16.0
+     - 1.73
+     - 197.7
+   * - sf, 85 C, 1.95 V, VCM 0.95 V
      - 0.76
-     - 36.3
-     - 0.297
-     - 15.0
-     - 2.68
-     - 191.0
+     - 51.6
+     - 0.440
+     - 17.7
+     - 1.32
+     - 275.6
+   * - sf, 85 C, 1.95 V, VCM 1.05 V
+     - 0.98
+     - 48.8
+     - 0.439
+     - 17.5
+     - 1.26
+     - 282.1
+   * - ss, -40 C, 1.62 V, VCM 0.95 V
+     - 0.85
+     - 40.1
+     - 0.296
+     - 14.3
+     - 2.69
+     - 185.5
+   * - ss, -40 C, 1.62 V, VCM 1.05 V
+     - 0.65
+     - 36.1
+     - 0.293
+     - 15.1
+     - 2.45
+     - 189.8
    * - ss, -40 C, 1.95 V, VCM 0.95 V
-     - 1.05
-     - 48.5
-     - 0.355
-     - 18.4
-     - 1.88
-     - 267.9
+     - 0.99
+     - 48.6
+     - 0.342
+     - 18.6
+     - 1.76
+     - 266.6
    * - ss, -40 C, 1.95 V, VCM 1.05 V
      - 0.41
      - 43.4
      - 0.346
-     - 17.9
-     - 1.70
-     - 273.1
+     - 17.8
+     - 1.58
+     - 272.2
    * - ss, 85 C, 1.62 V, VCM 0.95 V
-     - 0.79
-     - 34.2
-     - 0.284
-     - 16.3
-     - 2.40
-     - 195.7
+     - 0.34
+     - 34.3
+     - 0.269
+     - 16.2
+     - 2.22
+     - 195.0
    * - ss, 85 C, 1.62 V, VCM 1.05 V
-     - 0.45
-     - 31.8
-     - 0.290
-     - 16.6
-     - 2.29
-     - 200.3
+     - 0.51
+     - 31.9
+     - 0.283
+     - 16.5
+     - 2.09
+     - 199.6
    * - ss, 85 C, 1.95 V, VCM 0.95 V
-     - 0.84
-     - 41.9
-     - 0.351
-     - 17.5
-     - 1.78
-     - 280.0
+     - 0.37
+     - 42.0
+     - 0.342
+     - 17.9
+     - 1.66
+     - 279.8
    * - ss, 85 C, 1.95 V, VCM 1.05 V
-     - 0.62
-     - 38.7
-     - 0.317
-     - 19.0
-     - 1.67
-     - 288.1
+     - 0.59
+     - 38.6
+     - 0.342
+     - 17.1
+     - 1.54
+     - 286.7
 
-Three points miss a row, each the first run of the skewed corners at that point:
+Three points miss a row, and each stood in the grid before the change:
 
-- The programmed offset 2 mV inside the bottom end reads 4.34 mV at sf, -40 C, 1.62 V and VCM
-  0.95 V (residual row, design review E2). At VCM 1.05 V the same corner reads 1.13 mV.
-- The fine step reads 0.513 mV at sf, -40 C, 1.95 V and VCM 0.95 V (0.491 mV up, 0.513 mV
-  down). A copy of that deck cut to its first four stages read 0.491 and 0.513 mV at the deck's
-  ``reltol=3e-4`` and 0.482 and 0.488 mV at ``reltol=1e-4``, so about 0.025 mV of it is the
-  deck's reading and the step itself stands within 2.4 % of the row.
-- Bench ``hold`` reads a droop of 1.367 mV at fs, 85 C, 1.62 V and VCM 1.05 V (TP -1.367 mV,
-  TN -0.229 mV), where ff reads 0.481 mV (design review E1). Every other hot point reads 0.19 to
-  0.30 mV.
+- The programmed offset 2 mV inside an end reads 3.99 mV at sf, -40 C, 1.62 V and VCM 0.95 V
+  (residual row, design review E2), against 4.34 mV before.
+- The span reads 29.996 mV at fs, 85 C, 1.62 V and VCM 1.05 V, against 30.07 mV before. The
+  change touched neither the pumps nor the trim pair, so the 0.07 mV lies within the deck's
+  reading of a trip point, and the row was met by 0.2 % before (design review E4).
+- Bench ``hold`` reads a droop of 1.375 mV at fs, 85 C, 1.62 V and VCM 1.05 V, where ff reads
+  0.486 mV (design review E1). Every other hot point reads 0.19 to 0.30 mV.
 
 The passives against the transistors, run at ss_cold with low R and C and at ff_hot with high R
 and C at both common-mode ends, add a fourth miss. At ss_cold, low R and C, VCM 0.95 V the
-programmed offsets 2 mV inside the ends read 1.85 and 1.99 mV and neither decision reverses
-within 64 cycles, where the kit's high R and C read 0.49 and 0.88 mV. The other three points read
-residuals of 0.32 to 0.98 mV, and their largest energy is 294.3 fJ (ff_hot, high R and C, VCM
+programmed offset near an end reads 1.93 mV (1.99 mV before). The other three points read
+residuals of 0.74 to 0.84 mV, and their largest energy is 293.9 fJ (ff_hot, high R and C, VCM
 1.05 V). These passives were chosen at the two extreme corners, not at each row's worst grid
 point, which is still to run.
 
-Four more are met by under 5 %: the span of 30.07 mV at fs, 85 C, 1.62 V, VCM 1.05 V, the energy
-of 296.8 fJ at fs, 85 C, 1.95 V, VCM 1.05 V, the decision time of 2.88 ns at ss_cold with VCM
-0.95 V, and the fine step of 0.467 mV at sf, -40 C, 1.95 V, VCM 1.05 V. Each missed point stands
-in ``signoff/pending`` under ``corners:comparator``, and issue 23 mends the design there and
-makes the worst point of each row a row of the project's own. The rows of
-``signoff/comparator_sky130.toml`` at ff, 85 C, 1.62 V, at ff, -40 C, 1.95 V and at the
+Two more are met by under 5 %: the energy of 296.1 fJ at fs, 85 C, 1.95 V, VCM 1.05 V (1.3 %)
+and the fine step of 0.491 mV at sf, -40 C, 1.95 V, VCM 0.95 V (1.9 %, 0.513 mV before the
+change). The decision time at ss_cold with VCM 0.95 V, 2.88 ns before the change, now reads
+2.69 ns, 10 % under the row (Decision time, below). Each missed point stands in ``signoff/pending`` under ``corners:comparator``, and issue
+23 mends the design there and makes the worst point of each row a row of the project's own. The
+rows of ``signoff/comparator_sky130.toml`` at ff, 85 C, 1.62 V, at ff, -40 C, 1.95 V and at the
 common-mode ends of ss_cold and ff_hot are what CI holds of the grid today.
 
 Hold over the supply range
@@ -737,6 +735,91 @@ corners). The energy row counts this leakage in every cycle. With the wider gate
 the energy at ff_hot read 297.7 fJ (``signoff sim`` of that trial), against 295.4 fJ in the CI
 run of be63310; at 0.2 um it read 290.4 fJ in the CI run of b5fe53d.
 
+Decision time
+-------------
+
+The decision is slowest at ss_cold at the bottom of the common-mode range. On the extracted
+netlist of commit a8d23a6 at ss, -40 C, 1.62 V and VCM 0.95 V it took 2.88 ns. The 40 samples at
+ss_cold of the same design (``make mc`` on commit ea64543) read 2.69 to 2.96 ns with a mean of
+2.82 ns and a standard deviation of 0.072 ns, which put the row 2.5 deviations above the mean.
+The same spread about the 2.88 ns at VCM 0.95 V leaves 1.7 deviations, about one sample in
+twenty, so the design moved. We split the decision into its steps with a copy of bench ``cal`` cut to ``power_up`` and given
+probes on the internal nodes, run by ``signoff sim`` on copies of that extracted netlist. Each
+time is from CLK's 50 % point to the node's 50 % point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Node
+     - Time (ns)
+   * - clock buffer
+     - clock rises
+     - 0.39
+   * - integration
+     - int_p falls
+     - 0.83
+   * - regeneration
+     - lat_p falls
+     - 1.25
+   * - latch inverter
+     - inv_p rises
+     - 1.87
+   * - NOR pull-down
+     - OUTN falls
+     - 2.06
+   * - NOR pull-up, two PMOS in series
+     - OUTP rises
+     - 2.88
+
+Each lever was tried on an edited copy of the same netlist, read for decision time at the point
+above and for energy at fs, 85 C, 1.95 V, VCM 1.05 V, the grid's worst energy point (297.2 fJ).
+The energy row had 0.9 % to spare there, so a lever had to pay for itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Decision time (ns)
+     - Energy (fJ)
+   * - NOR PMOS from 0.42 to 0.63 um
+     - -0.21
+     - +3.4
+   * - second clock PMOS from 0.42 to 0.63 um
+     - -0.14
+     - +2.5
+   * - tail from 1.0 to 1.5 um
+     - -0.08
+     - +8.1
+   * - tail at low threshold
+     - -0.06
+     - +1.0
+   * - first clock NMOS and the NOR NMOS set by the inverters at low threshold
+     - -0.04
+     - -0.8
+   * - latch inverter PMOS from 0.42 to 0.63 um
+     - -0.04
+     - +7.9
+   * - series NOR PMOS in the other order
+     - -0.02
+     - +0.8
+   * - no reset devices on the integration nodes
+     - +0.10
+     - -20.2
+
+Without their reset devices the integration nodes are charged only through the NMOS latch, to a
+level that the previous decision sets. Bench ``cal`` cut to its first seven stages read a memory
+of 2.9 mV at tt with that change (made together with the wider NOR and clock PMOS), against
+0.008 mV, so those devices stay. The outputs move
+against each other at every decision, and so does each output against the inverter that pulls
+the other one down. Keeping their tracks a level apart took 2.2 fJ and 0.03 ns off. The design
+now has NOR PMOS of 0.52 um, the NOR NMOS and the first clock NMOS at low threshold, and those
+tracks apart. Drawn and extracted, it reads with the same probe 2.66 ns and 296.5 fJ at the two points, against
+2.88 ns and 297.2 fJ. With NOR PMOS of 0.63 um it read 2.63 ns and 299.9 fJ, because the wider
+strip also lengthened the tracks. The energy figures include the low-threshold devices'
+leakage. Over the 40 samples at ss_cold the decision now takes at most 2.79 ns (Monte Carlo at the
+corners, below).
+
 Sizes
 -----
 
@@ -745,7 +828,7 @@ Sizes
 
    * - Device
      - W/L (um)
-   * - clock buffer, first stage (N, P)
+   * - clock buffer, first stage (N, low threshold; P)
      - 0.42/0.15, 0.42/0.15
    * - clock buffer, second stage (N, P)
      - 0.42/0.15, 0.42/0.15
@@ -759,9 +842,11 @@ Sizes
      - 0.42/0.3
    * - NMOS latch, each
      - 0.6/0.15
-   * - PMOS latch, reset devices, latch inverters, NOR gates, pulse NOR, precharge NOR,
-       kick NANDs, CAL and RST inverters
+   * - PMOS latch, reset devices, latch inverters, pulse NOR, precharge NOR, kick NANDs, CAL
+       and RST inverters
      - 0.42/0.15
+   * - SR latch NOR gates (N, low threshold; P)
+     - 0.42/0.15, 0.52/0.15
    * - store NAND, coarse store NAND (N, P)
      - 1.26/0.15, 1.26/0.15
    * - delay, store, coarse store and precharge inverters (N, P)
@@ -849,19 +934,11 @@ link outside the core. Five findings on the extracted netlist set the layout:
 Figures
 -------
 
-From the ``signoff run`` inside ``.ci/run`` on a fresh clone of commit b5fe53d with an empty
-HOME, 6 cores, 2026-12-24, on the extracted netlist. VTRIM is driven through 500 Ohm with no
-capacitor at the pin. The hold figures are at 85 C with VCM and VTRIM at 1.05 V, and the
-low-supply droop at ff, 85 C, 1.62 V. Every row is met but two Monte Carlo rows, fine_step_mc
-and memory_mc, whose misses are the deck's reading noise (below).
-
-The mended bench of commit ea64543 reads the step and span figures after a full reset (Bench,
-below). The design is unchanged, and at tt and ff_hot, where the reset path is fast, the
-figures barely move. At ss_cold without mismatch the mended bench reads a fine step of 0.317 mV,
-a step ratio of 13.6 and a span of 37.6 mV, against 0.28 mV, 17.7 and 37.6 mV in the table
-(``make mc CORNER=ss_cold SAMPLES=40`` on commit ea64543, whose corner run is without
-mismatch). The Monte Carlo at all three corners on the mended bench is in Monte Carlo at the
-corners, below.
+From ``signoff run signoff/comparator_sky130.toml`` on the working tree of the decision-time
+change (commit 3a955ce), 8 cores, 2026-12-24, on the extracted netlist, with the bench of
+commit ea64543. VTRIM is driven through 500 Ohm with no capacitor at the pin. The hold figures
+are at 85 C with VCM and VTRIM at 1.05 V, and the low-supply droop at ff, 85 C, 1.62 V. Every
+row is met but memory_mc, whose misses are the deck's reading noise (below).
 
 .. list-table::
    :header-rows: 1
@@ -872,78 +949,80 @@ corners, below.
      - ff_hot
      - tt, 40 samples
    * - cal.residual_mv
-     - 0.79
-     - 0.76
-     - 0.76
-     - 0.27 to 1.26
+     - 0.82
+     - 0.77
+     - 0.62
+     - 0.40 to 1.13
    * - cal.settle_cycles
      - 6
      - 8
      - 6
-     - 6 to 13
+     - 6 to 11
    * - cal.span_mv
      - 42.8
-     - 37.6
-     - 47.4
-     - 36.7 to 51.0
+     - 37.7
+     - 47.6
+     - 35.4 to 48.0
    * - cal.step_mv
-     - 0.36
-     - 0.28
-     - 0.39
-     - 0.30 to 0.51
+     - 0.35
+     - 0.29
+     - 0.37
+     - 0.30 to 0.46
    * - cal.step_ratio
+     - 18.6
+     - 13.9
      - 19.2
-     - 17.7
-     - 20.2
-     - 16.5 to 25.4
+     - 16.9 to 22.0
    * - cal.tdec_ns
-     - 1.55
-     - 2.77
-     - 1.08
-     - 1.50 to 1.63
+     - 1.43
+     - 2.56
+     - 1.01
+     - 1.39 to 1.52
    * - cal.energy_fj
-     - 238.2
-     - 188.7
-     - 290.4
-     - 236.5 to 241.0
+     - 237.5
+     - 187.7
+     - 290.5
+     - 235.0 to 240.2
    * - cal.memory_mv
      - 0.008
      - 0.008
-     - 0.023
-     - 0.008 to 0.133
+     - 0.008
+     - 0.008 to 0.258
    * - hold.droop_mv
-     - 0.211
-     - 0.192
-     - 0.236
-     - 0.210 to 0.211
+     - 0.213
+     - 0.194
+     - 0.238
+     - 0.213 to 0.213
    * - hold.droop_mv at 1.62 V (ff only)
      -
      -
-     - 0.481
-     - 0.427 to 0.529 at ff
+     - 0.486
+     - 0.440 to 0.565 at ff
    * - native offset (mV, information)
      - -0.71
-     - -0.49
-     - -0.60
-     - -27.5 to 27.7
+     - -0.52
+     - -0.65
+     - -22.6 to 22.3
 
-The rows of the crossings read, in the same run: residual 0.79 mV at ff, 85 C, 1.62 V and 0.74 mV
-at ff, -40 C, 1.95 V; at VCM 0.95 V and 1.05 V, residual 0.98 and 0.76 mV at ss_cold and 0.54 and
-0.74 mV at ff_hot, decision time 2.88 and 2.68 ns at ss_cold, and energy 288.0 and 294.1 fJ at
-ff_hot.
+The rows of the crossings read, in the same run: residual 0.63 mV at ff, 85 C, 1.62 V and 0.66 mV
+at ff, -40 C, 1.95 V; at VCM 0.95 V and 1.05 V, residual 0.85 and 0.65 mV at ss_cold and 0.54 and
+0.68 mV at ff_hot, decision time 2.69 and 2.45 ns at ss_cold, and energy 286.1 and 293.8 fJ at
+ff_hot. Against the design before (``.ci/run`` on a fresh clone of commit 4565243), decision time
+fell from 2.77 to 2.56 ns at ss_cold and from 2.88 to 2.69 ns at its bottom common mode, and
+energy at ff_hot stayed at 290.5 fJ (286.1 and 293.8 fJ at the common-mode ends, against 287.6
+and 294.1 fJ). The other corner figures moved by at most 0.08 mV of residual, 0.03 mV of fine
+step, 0.2 mV of span and 0.7 of step ratio.
 
-The pump logic and the coarse kick capacitors changed sizes, which changed the extracted
-netlist's device order, so the 40 samples are a new draw against the landing before. Sample 8
-reads a fine step of 0.514 mV up and 0.389 mV down, and samples 14 and 29 a memory of 0.133 mV;
-five samples read more than 0.1 mV. Copies of these three decks cut to their first six stages,
-run under signoff's init, read the same at the deck's ``reltol=3e-4``, and at ``reltol=1e-4``
-fine steps of 0.30 to 0.36 mV and memories of 0.008 to 0.039 mV. The misses are therefore the
-deck's reading of the trip point, about +-0.05 mV at ``reltol=3e-4``, and both rows stand in
-``signoff/pending``. An ``option reltol=1e-4`` given after the transient's first stop changed no
-figure of sample 8, so the tolerance cannot be tightened for the early stages alone; issue 15
-weighs the whole deck's tolerance against the CI budget.
+The netlist's device order changed with the new devices, so the 40 samples are a new draw. The
+fine step is met in every sample (at most 0.464 mV). Sample 35 reads a memory of 0.258 mV and
+samples 1 and 29 0.133 mV, six samples more than 0.1 mV. Copies of those three decks cut to
+``power_up`` and the two memory stages, run by ngspice under signoff's init, read the same at
+the deck's ``reltol=3e-4`` and 0.008 mV both ways at ``reltol=1e-4``, as in every landing before.
+The misses are therefore the deck's reading of the trip point, about +-0.05 mV per bisection at
+``reltol=3e-4``, and memory_mc stands in ``signoff/pending`` until issue 22 sets the deck's
+tolerance against a converged reference.
 
-The block measures 8955 um2, most of it the two 39 um storage capacitors. The specification's
+The block measures 8965 um2, most of it the two 39 um storage capacitors. The specification's
 stretch row for area (2500 um2) gates nothing, so its bound stands as a goal in
 ``signoff/comparator_sky130.toml`` and the miss is open in ``signoff/pending``.
 
@@ -971,11 +1050,12 @@ Monte Carlo at the corners
 --------------------------
 
 The specification's Monte Carlo rows run at tt in CI. We ran bench ``cal`` with the same 40
-samples at tt, ss_cold and ff_hot on the extracted netlist of the mended bench (``make mc
-CORNER=tt SAMPLES=40``, then ``ss_cold`` and ``ff_hot``, on commit ea64543 for ss_cold and ff_hot
-and 0756528 for tt, whose design and bench are the same). Each cell gives the worst sample, the
-mean and the number of samples outside the row. The native offsets of the draw span -27.7 to
-28.2 mV. The tt column is a run of its own, not the CI run's, with the same seeds.
+samples at ss_cold and ff_hot on the extracted netlist of the decision-time change (``make mc
+CORNER=ss_cold SAMPLES=40`` and ``CORNER=ff_hot``, on the working tree of commit 3a955ce); the tt
+column is the ``signoff run`` of the same tree (Figures). Each cell gives the worst sample, the
+mean and the number of samples outside the row. The new devices changed the netlist's device
+order, so this is a new draw against the one of commit ea64543, and its native offsets span
+-22.6 to 22.3 mV at tt.
 
 .. list-table::
    :header-rows: 1
@@ -985,62 +1065,67 @@ mean and the number of samples outside the row. The native offsets of the draw s
      - ss_cold
      - ff_hot
    * - residual_offset_mc (at most 1.5)
-     - 1.23 (sample 8), mean 0.67, 0 outside
-     - 1.24 (sample 8), mean 0.71, 0 outside
-     - 1.26 (sample 14), mean 0.70, 0 outside
+     - 1.13 (sample 26), mean 0.67, 0 outside
+     - 1.26 (sample 23), mean 0.72, 0 outside
+     - 1.62 (sample 26), mean 0.69, 1 outside
    * - settle_mc (at most 64)
-     - 13 (sample 8), mean 8, 0 outside
-     - 40 (sample 2), mean 12, 0 outside
-     - 12 (sample 8), mean 7, 0 outside
+     - 11 (sample 3), mean 8, 0 outside
+     - 19 (sample 3), mean 11, 0 outside
+     - 10 (sample 3), mean 7, 0 outside
    * - trim_range_mc (at least 30)
-     - 36.7 (sample 9), mean 42.7, 0 outside
-     - 31.6 (sample 9), mean 37.4, 0 outside
-     - 40.9 (sample 9), mean 47.5, 0 outside
+     - 35.4 (sample 19), mean 41.8, 0 outside
+     - 28.8 (sample 19), mean 36.4, 1 outside
+     - 41.2 (sample 19), mean 46.8, 0 outside
    * - fine_step_mc (at most 0.5)
-     - 0.537 (sample 8), mean 0.363, 2 outside
-     - 0.408 (sample 18), mean 0.310, 0 outside
-     - 0.465 (sample 18), mean 0.383, 0 outside
+     - 0.464 (sample 16), mean 0.352, 0 outside
+     - 0.415 (sample 35), mean 0.294, 0 outside
+     - 0.439 (sample 16), mean 0.381, 0 outside
    * - step_ratio_mc (at most 38)
-     - 30.6 (sample 27), mean 18.9, 0 outside
-     - 17.6 (sample 38), mean 14.5, 0 outside
-     - 27.4 (sample 14), mean 19.4, 0 outside
+     - 22.0 (sample 12), mean 19.1, 0 outside
+     - 19.6 (sample 40), mean 15.1, 0 outside
+     - 25.9 (sample 26), mean 19.5, 0 outside
    * - decision_time_mc (at most 3)
-     - 1.634 (sample 38), mean 1.566, 0 outside
-     - 2.961 (sample 38), mean 2.819, 0 outside
-     - 1.125 (sample 38), mean 1.091, 0 outside
+     - 1.521 (sample 34), mean 1.444, 0 outside
+     - 2.793 (sample 34), mean 2.608, 0 outside
+     - 1.059 (sample 34), mean 1.018, 0 outside
    * - energy_mc (at most 300)
-     - 241.0 (sample 16), mean 238.6, 0 outside
-     - 192.4 (sample 1), mean 189.0, 0 outside
-     - 294.2 (sample 16), mean 291.0, 0 outside
+     - 240.2 (sample 25), mean 237.8, 0 outside
+     - 191.0 (sample 25), mean 187.9, 0 outside
+     - 296.3 (sample 13), mean 291.1, 0 outside
    * - memory_mc (at most 0.1)
-     - 0.133 (sample 29), mean 0.042, 5 outside
-     - 0.102 (sample 18), mean 0.029, 1 outside
-     - 0.148 (sample 27), mean 0.049, 5 outside
+     - 0.258 (sample 35), mean 0.047, 6 outside
+     - 0.070 (sample 23), mean 0.028, 0 outside
+     - 0.133 (sample 11), mean 0.029, 1 outside
 
-The steps are met at both extreme corners. The review's own draw, read with the 200 ns resets,
-had missed fine_step_mc in 23 of 40 samples at ss_cold, up to 2.55 mV. With the mended bench the
-steps no longer follow the native offset: the five samples with the largest native offset at
-ss_cold (-27.7 to 25.1 mV) read fine steps of 0.27 to 0.37 mV, against 0.32 mV for the corner
-without mismatch. At tt, samples 8 and 37 read a fine step down of 0.537 mV. Copies of their
-decks cut to ``power_up``, ``mid_trim``, ``fine_up`` and ``fine_down`` read 0.537 and 0.317 mV
-at the deck's ``reltol=3e-4`` and 0.342 and 0.317 mV at ``reltol=1e-4`` (0.445 and 0.323 mV up),
-so these misses too are the deck's reading, and fine_step_mc stays in ``signoff/pending``.
+Decision time at ss_cold reads 2.43 to 2.79 ns, with a mean of 2.61 ns and a standard deviation
+of 0.084 ns. The worst sample leaves 7 % of the row and 3 ns lies 4.7 deviations above the mean.
+At VCM 0.95 V the corner alone reads 2.69 ns, so the same spread leaves 3.7 deviations there.
+Energy at ff_hot reaches 296.3 fJ in sample 13, 1.2 % under the
+row, against 294.2 fJ over the draw before. That margin is carried by issue 23 with the grid's
+energy point (design review E7).
 
-memory_mc is missed at both extreme corners, by sample 18 at ss_cold (0.102 mV) and by five
-samples at ff_hot (up to 0.148 mV, sample 27). Copies of both worst decks cut to ``power_up`` and
-the two memory stages, run under signoff's init, read the same figures at the deck's
-``reltol=3e-4`` and 0.008 mV at ``reltol=1e-4``, as the tt samples of earlier landings did. The
-misses are the deck's reading of the trip point, which issue 22 settles against a converged
-reference, and they stand in ``signoff/pending``.
+Three rows miss in one sample each:
 
-Decision time at ss_cold is met in every sample, from 2.69 to 2.96 ns, with a mean of 2.82 ns
-and a standard deviation of 0.072 ns. That margin is not enough. The worst sample leaves 1.3 %
-of the row, and 3 ns lies only 2.5 deviations above the mean, so about one sample in 170 of a
-normal spread would miss. The grid's ss_cold point at VCM 0.95 V reads 2.88 ns without mismatch,
-so the samples there would reach further. The levers are the latch's regeneration and the
-output stage at ss_cold, and each costs energy at ff_hot, where the samples reach 294.2 fJ
-(1.9 % under the row). The design has not moved for it in this landing. The row is met by every sample, so it has no
-row in ``signoff/pending``, and issue 21 stays open for it.
+- trim_range_mc at ss_cold, 28.77 mV in sample 19. Its bottom end stands 28.8 mV below the trip
+  point at mid-trim and its top end 35.6 mV above it, with a native offset of -2.2 mV. The same
+  sample has the shortest span at tt (35.4 mV) and ff_hot (41.2 mV), so the short end is the
+  sample's own mismatch, which the span's margin at ss_cold (37.7 mV without mismatch) does not
+  cover. Issue 23 regains span (design review E4).
+- residual_offset_mc at ff_hot, 1.617 mV in sample 26, read after the common mode moved up by
+  dVCM. The same case reads 1.133 mV at tt and 1.039 mV at ss_cold. A copy of the deck cut to
+  ``power_up`` and the two common-mode stages, so that it reads them after the power-up
+  calibration instead of the one from the bottom end, under signoff's init, read 1.398 mV at the deck's
+  ``reltol=3e-4`` and 1.164 mV at ``reltol=1e-4``, so part of the miss is the deck's reading and
+  the rest is how far this sample's trip point follows the common mode.
+- memory_mc at ff_hot, 0.133 mV in sample 11. A copy of its deck cut to ``power_up`` and the two
+  memory stages read 0.133 mV at ``reltol=3e-4`` and 0.039 mV at ``reltol=1e-4``, the deck's
+  reading as in every landing before. At ss_cold memory_mc is met (0.070 mV).
+
+Each stands in ``signoff/pending`` under ``corners:comparator``. The steps are met at both
+corners: the fine step reaches 0.415 mV at ss_cold and 0.439 mV at ff_hot, and the step ratio
+19.6 and 25.9. The review's own draw, read with the 200 ns resets, had missed fine_step_mc in
+23 of 40 samples at ss_cold, up to 2.55 mV, and the mended bench's draw of commit ea64543 met it
+at 0.408 mV.
 
 Bench
 -----

@@ -243,9 +243,10 @@ changed plan. E1 to E7 and E9 are carried by the issues named.
        ``mid_trim`` was reset for 200 ns after power-up, against a reset time constant of about
        100 ns, so the native offset, the steps and the span were read from a state up to a
        seventh of the calibrated trim away from mid-trim
-     - Every stage read against ``mid_trim`` (``mid_trim``, ``fine_down``, ``coarse_up``,
-       ``coarse_down``) holds RST for 1.2 us, eight time constants at the slowest grid point
-       (139 ns at ss, -40 C, 1.62 V, VTRIM 0.95 V, bench ``reset``)
+     - ``mid_trim`` and ``coarse_down``, the stages that follow a calibration, hold RST for
+       1.2 us, eight time constants at the slowest grid point (134 ns at ss, -40 C, 1.62 V,
+       VTRIM 0.95 V, bench ``reset``). ``fine_down`` and ``coarse_up`` take no reset and read
+       their step against the trip point of the stage before
      - ``tests/test_cal_reset.py`` plants an input offset of +15 and -15 mV on the schematic at
        ss_cold: the native offset must move by the plant within 0.1 mV and every step stay
        within 0.05 mV. A copy of the deck with the old resets

@@ -104,6 +104,14 @@ def test_every_switch_on_a_trim_or_pump_node_has_the_low_threshold():
         assert not devices[name][0].endswith("_lvt"), name
 
 
+def test_decision_path_pull_downs_have_the_low_threshold():
+    _, devices = emitted("sky130")
+    for name in ("xmclk_n1", "xmnor_na", "xmnor_nb", "xmnor_ma", "xmnor_mb"):
+        assert devices[name][0] == "sky130_fd_pr__nfet_01v8_lvt", name
+    for name in ("xmclk_n2", "xmclk_p1", "xmbuf_np", "xmtail", "xmnor_pa"):
+        assert not devices[name][0].endswith("_lvt"), name
+
+
 def test_trim_node_pmos_switches_are_long_on_sky130():
     # At 1.62 V and 85 C with VTRIM at 1.05 V the top end leaves these gates 0.34 V beyond off,
     # where a 0.35 um low-threshold PMOS leaks tens of pA per um.

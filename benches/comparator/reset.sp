@@ -51,8 +51,11 @@ while index le 16
 end
 
 * TIME CONSTANT
-* From the decay between 100 ns and 200 ns, where every corner still leaves millivolts.
-let tau_ns = 100 / ln(left_mv_1 / left_mv_2)
+* From the fall of TP - TN through 30 mV and through 30 mV / e. The decay is exponential there,
+* and at the fast corners nothing is left of it 200 ns into the run.
+meas tran tau_from when difference=30m fall=1
+meas tran tau_to when difference=11.0364m fall=1
+let tau_ns = 1e9 * (tau_to - tau_from)
 meas tran within when difference=0.3m fall=1
 let within_ns = 1e9 * within
 print initial_mv

@@ -20,7 +20,7 @@ SIZES = {
         "latch_n": (0.6, 0.15), "latch_p": (0.42, 0.15),
         "reset": (0.42, 0.15),
         "buffer_n": (0.42, 0.15), "buffer_p": (0.42, 0.15),
-        "nor_n": (0.42, 0.15), "nor_p": (0.42, 0.15),
+        "nor_n": (0.42, 0.15), "nor_p": (0.52, 0.15),
         # The PMOS on a trim node are long, and the coarse one is drawn in 4 um fingers, whose
         # model bin leaks a third as much, so the top end holds at 1.62 V and 85 C.
         "store_fine_n": (0.42, 0.3), "store_fine_dummy_n": (0.42, 0.15),
@@ -64,11 +64,13 @@ SIZES = {
 }
 
 # Devices drawn with the low threshold. Every switch on a trim or pump node passes levels near
-# VTRIM, where a standard-threshold transmission gate at 1.62 V and -40 C barely conducts.
+# VTRIM, where a standard-threshold transmission gate at 1.62 V and -40 C barely conducts. The
+# first clock inverter's NMOS and the SR latch's NMOS pull down on the decision's path, where
+# the standard threshold is slowest at ss_cold. The energy per cycle did not rise with the change.
 LOW_VT = {
     "sky130": {size + side for size in ("store_fine", "store_fine_dummy", "store_coarse", "store_coarse_dummy",
                                         "charge_fine", "charge_coarse", "trim_reset", "trim_reset_dummy")
-               for side in ("_n", "_p")},
+               for side in ("_n", "_p")} | {"clock_n1", "nor_n"},
     "sg13g2": set(),
 }
 
@@ -216,6 +218,8 @@ def build(kit):
 
     # SR LATCH
     # NOR gates, set by the inverter output that rises: inv_p rises when INP wins and sets OUTP.
+    # The later output rises through two PMOS in series, which took 0.8 ns of the 2.88 ns
+    # decision at ss_cold with 0.42 um devices, so they are wider than the NMOS.
     nmos("mnor_na", "nor_n", "OUTN", "inv_p", "VSS")
     nmos("mnor_nb", "nor_n", "OUTN", "OUTP", "VSS")
     pmos("mnor_pa", "nor_p", "OUTN", "inv_p", "nor_p_mid")

@@ -77,9 +77,12 @@ RAILS = {"VSS": "down", "VDD": "up"}
 # their coupling counts twice, and a clock or input track beside only one node of a pair
 # would load or kick that side alone. The tail and the inverse clock move against the clock
 # at both edges, and the tail is charged from VTRIM, so their coupling to it costs energy.
+# The two outputs, and each output and the inverter that pulls it down, move in opposite
+# directions at every decision, so their coupling also counts twice.
 APART = [("lat_p", "lat_n"), ("lat_p", "clock"), ("lat_n", "clock"),
          ("int_p", "INP"), ("int_p", "INN"), ("int_n", "INP"), ("int_n", "INN"),
          ("clock", "tail"), ("clock", "clock_bar"), ("clock", "VTRIM"),
+         ("OUTP", "OUTN"), ("inv_p", "OUTN"), ("inv_n", "OUTP"),
 ]
 
 # The clock's track runs between the two latch nodes' tracks, two levels from each, so the
@@ -583,7 +586,8 @@ def draw(kit):
                 if side_net != "VSS":
                     pump_anchors[0].setdefault(side_net, []).append(side_x)
 
-    core = draw_row(tech, sizes, layout, "comparator_core", BANDS, floorplan(kit), core_anchors, APART, ORDER)
+    core = draw_row(tech, sizes, layout, "comparator_core", BANDS, floorplan(kit), core_anchors, APART, ORDER,
+                    low_vt=LOW_VT[kit])
     pump = draw_row(tech, sizes, layout, "comparator_pump", PUMP_BANDS, pump_floorplan(kit), pump_anchors,
                     PUMP_APART, low_vt=LOW_VT[kit], mirror=True)
 

@@ -51,7 +51,8 @@ write to `build/`.
 The SKY130 comparator uses the kit's core devices `nfet_01v8` and `pfet_01v8`, and the
 low-threshold `nfet_01v8_lvt` and `pfet_01v8_lvt` for every switch on a trim or pump node. Those
 switches pass levels near VTRIM (0.95 to 1.05 V), where a standard-threshold transmission gate at
-1.62 V and -40 C barely conducts. The low-threshold PMOS that face a trim node are drawn 0.5 to
+1.62 V and -40 C barely conducts. The NMOS of the first clock inverter and of the SR latch are
+`nfet_01v8_lvt` too, because they pull down on the decision's path at ss_cold. The low-threshold PMOS that face a trim node are drawn 0.5 to
 0.7 um long, so they stay shut in hold at 1.62 V and 85 C with the trim at its top end. Their
 leakage is tabled in `doc/comparator_sky130.rst`. The pump logic's PMOS that are off while CAL
 is low are 0.2 um long, because at ff and 85 C a 0.15 um PMOS leaks into every cycle's energy.
