@@ -128,13 +128,18 @@ Each landing records the wall time of ``.ci/run`` per configuration, faults incl
      - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 10.6, spec 29.8,
        faults 9.2; SIGNOFF OPEN, exit 0, and it printed signoff/pending
      - 50.2
-   * - decision-time change (commit 3a955ce)
+   * - decision-time change (commit a5999cb)
      - 8 cores, beside the Monte Carlo at ss_cold and ff_hot and the crossing grid
      - ``signoff run`` on the working tree before the commit: spec 59.4, faults 21.2, upper
        figures because the other runs shared the cores. The 2-core record was not made in this
        landing: the deck's cycles and the design's device count are unchanged, so it stands
        where 0756528 left it
-     - not measured for the whole of ``.ci/run``; the landing note gives the fresh-clone run
+     - not measured for the whole of ``.ci/run`` here (next row)
+   * - decision-time change (the sources of commit a5999cb, committed before under another name)
+     - 8 cores, nothing else running
+     - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 10.8, spec 31.1,
+       faults 10.3; SIGNOFF OPEN, exit 0, and it printed signoff/pending
+     - 52.8
 
 Each cal run simulates about 990 clock cycles with tight tolerances (``trtol=1``,
 ``reltol=3e-4``), which the trip point needs at a 100 ps print step. The 40 mismatch samples of

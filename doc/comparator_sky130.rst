@@ -254,7 +254,7 @@ takes the passives at the end that slows it (high R and C for sf, low for fs). B
 runs at the 85 C half of the grid, and bench ``reset`` over all of it. ``make crossings`` runs
 them from ``benches/comparator/crossings.toml``. The figures below come from its bench ``cal``
 line, run with the same command on the working tree of the decision-time change (commit
-3a955ce), extracted, 2026-12-24. The hold, reset and passives lines were run with their own
+a5999cb), extracted, 2026-12-24. The hold, reset and passives lines were run with their own
 commands on the same tree.
 
 .. list-table::
@@ -935,7 +935,7 @@ Figures
 -------
 
 From ``signoff run signoff/comparator_sky130.toml`` on the working tree of the decision-time
-change (commit 3a955ce), 8 cores, 2026-12-24, on the extracted netlist, with the bench of
+change (commit a5999cb), 8 cores, 2026-12-24, on the extracted netlist, with the bench of
 commit ea64543. VTRIM is driven through 500 Ohm with no capacitor at the pin. The hold figures
 are at 85 C with VCM and VTRIM at 1.05 V, and the low-supply droop at ff, 85 C, 1.62 V. Every
 row is met but memory_mc, whose misses are the deck's reading noise (below).
@@ -1051,7 +1051,7 @@ Monte Carlo at the corners
 
 The specification's Monte Carlo rows run at tt in CI. We ran bench ``cal`` with the same 40
 samples at ss_cold and ff_hot on the extracted netlist of the decision-time change (``make mc
-CORNER=ss_cold SAMPLES=40`` and ``CORNER=ff_hot``, on the working tree of commit 3a955ce); the tt
+CORNER=ss_cold SAMPLES=40`` and ``CORNER=ff_hot``, on the working tree of commit a5999cb); the tt
 column is the ``signoff run`` of the same tree (Figures). Each cell gives the worst sample, the
 mean and the number of samples outside the row. The new devices changed the netlist's device
 order, so this is a new draw against the one of commit ea64543, and its native offsets span
