@@ -28,12 +28,17 @@ netlist:
 gds:
 	$(foreach kit,$(LAYOUT_KITS),$(PYTHON) -m rotrim.block.comparator_layout $(kit) &&) true
 
+# signoff runs every configuration, then compares bench cal's figures at tt, ss_cold, ff_hot and
+# three samples, from the logs of the sign-off run, with the deck's converged reference
+# (doc/ci_time.rst, Accuracy of bench cal).
 signoff: setup gds
 	mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config | tee build/signoff_$$(basename $$config .toml).txt || status=1; \
 	done; \
+	$(PYTHON) tests/accuracy.py tests/cases/cal_reference.csv build/signoff/comparator_sky130/spec/cal signoff/pending \
+		| tee build/accuracy_sky130.txt || status=1; \
 	exit $$status
 
 test: setup

@@ -140,6 +140,14 @@ Each landing records the wall time of ``.ci/run`` per configuration, faults incl
      - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 10.8, spec 31.1,
        faults 10.3; SIGNOFF OPEN, exit 0, and it printed signoff/pending
      - 52.8
+   * - bench cal's converged reference and stop check (this landing)
+     - 8 cores, beside pytest for its first 15.5 minutes and nothing else
+     - ``make signoff`` on the working tree before the commit: spec 33.6, faults 9.7; the
+       accuracy check reads the logs and adds no simulation. pytest alone beside it took 15.5
+       (160 passed, 2 xfailed; ``tests/test_cal_stops.py`` adds two cut cal runs of about 25 s).
+       The 2-core record was not made in this landing: the deck's figures and cycles are
+       unchanged, so it stands where 0756528 left it (136.9, over CI's hard 120)
+     - the whole of ``.ci/run`` on the landing commit is in the landing note
 
 Each cal run simulates about 990 clock cycles with tight tolerances (``trtol=1``,
 ``reltol=3e-4``), which the trip point needs at a 100 ps print step. The 40 mismatch samples of
@@ -214,3 +222,175 @@ The 2-core record of this landing, 136.9 minutes with the other six cores busy, 
 hard 120. The record of b5fe53d was 115.8 minutes beside lighter runs, and the fourth review
 read 150 minutes for c04bf5c beside its own simulations. Issue 22 cuts the deck's cost; until
 then a CI machine of two cores would not finish this project's ``.ci/run``.
+
+
+Accuracy of bench cal
+---------------------
+
+Issue 22 asks for a converged reference of every figure of bench ``cal``, and for the deck's cost
+to be cut against it. This landing sets the reference and compares the sign-off deck with it on
+every run; it does not cut the deck's cost, which stays over the budget (Cost against the
+budget, below).
+
+**Runs.** ``signoff sim`` of a copy of ``signoff/comparator_sky130.toml`` whose cal deck was cut to
+``mid_trim`` left the deck of each case: tt, ss_cold and ff_hot, and samples 23, 3 and 7 of the
+project's seeds at tt, the three largest native offsets of the 40 (-22.55, +22.29 and +20.78 mV).
+``python3 benches/comparator/ladder.py deck`` copied each with one setting's tolerances and the cut
+taken out, and ngspice ran the copies under signoff's init, one core each, eight at a time, on the
+extracted netlist of commit 93181c1, whose circuit and deck this landing keeps but for the deck's
+stop check and closing cycles (Stops, below), which read every figure of the tt run identically.
+Seconds are CPU seconds of ngspice (``/usr/bin/time``, or read from ``ps`` within 20 s of the end
+where marked ~), on a loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - reltol, trtol, largest step
+     - CPU seconds, tt (the six cases)
+   * - S0, the sign-off deck (ngspice's default solver, Sparse 1.3)
+     - 3e-4, 1, 1 ns
+     - 284 (241 to 295)
+   * - K0, S0 with ``.option klu`` (not taken)
+     - 3e-4, 1, 1 ns
+     - 258 (191 to 269)
+   * - R2
+     - 3e-5, 0.5, 0.2 ns
+     - ~710 (601 to ~724)
+   * - R3, the reference
+     - 1e-5, 0.25, 0.1 ns
+     - ~1272 (~987 to ~1272)
+   * - R3/16: R3 with 16 bisection steps instead of 14
+     - 1e-5, 0.25, 0.1 ns
+     - 1324 (1103 to 1324, five cases; ss_cold aborted)
+   * - G3: R3 with ``method=gear``
+     - 1e-5, 0.25, 0.1 ns
+     - 1735 (1386 to 1735)
+
+Every setting tighter than R3 that was tried ends in ``Timestep too small`` at a source's branch
+current (``vclockin``, ``eminus``, ``vss``) at one of the deck's stop times, 0.09 to 3.1 us into
+the run: reltol 3e-6 with trtol 0.125 at 50 ps and at 100 ps (all six cases), reltol 3e-6 with
+trtol 0.25 at 50 ps and at 100 ps, reltol 1e-5 with trtol 0.125 at 50 ps and at 100 ps, and
+reltol 1e-5 with trtol 0.25 at 50 ps (sample 7, and tt where it was run). R3/16 ended the same
+way at ss_cold (3.09 us) and ran through elsewhere. So R3 is the tightest setting that the deck
+runs through in every case.
+
+**Stops.** Before this landing, a run aborted by ``Timestep too small`` went on: the deck's next
+``resume`` started a new transient from 0, and the run printed figures and exited 0 (signoff voids
+such a run from its log, but plain ngspice runs such as these do not). The deck now counts every
+transient that ends more than 1 ps short of the time it was stopped for, and a run with any prints
+no figure and quits. The check found a second fault at once: ``tran_stop`` covered the stages but
+not the 20 closing cycles of decision time and energy, so a run without a restart (a cut stage
+list; every full run restarts for the refresh stages) read its energy over a cut window: 74.5 fJ
+instead of 237.9 fJ in the mid_trim cut runs at tt of this landing. ``tran_stop`` now counts them.
+The tt deck of S0 with KLU, with and without the check and the new ``tran_stop`` (full stage list,
+extracted netlist), printed identical figures, and with the check the setting reltol 3e-6, trtol
+0.125 and 50 ps printed none after 607 short stops. ``tests/test_cal_stops.py`` runs a cut deck
+with and without the deliberate test bug ``tests/cases/cal_short_stop.patch`` (``tran_stop`` as
+before).
+
+**How far the figures move** between two settings (the largest move of a trip-point figure in
+mV, and the relative moves of decision time and energy):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - R2 to R3
+     - R3 to R3/16
+     - R3 to G3
+     - S0 to R3
+   * - tt
+     - 0.016, 0.14 %, 0.02 %
+     - 0.006, 0.01 %, 0.00 %
+     - 0.016, 0.06 %, 0.05 %
+     - 0.122 (trip_top), 1.23 %, 0.04 %
+   * - ss_cold
+     - 0.049 (trip_top), 0.28 %, 0.01 %
+     - aborted
+     - 0.016, 0.04 %, 0.05 %
+     - 0.195 (trip_top), 0.76 %, 0.11 %
+   * - ff_hot
+     - 0.000, 0.16 %, 0.09 %
+     - 0.009, 0.01 %, 0.00 %
+     - 0.000, 0.06 %, 0.07 %
+     - 0.293 (trip_bottom), 1.57 %, 0.74 %
+   * - sample 23
+     - 0.031, 0.10 %, 0.04 %
+     - 0.014, 0.03 %, 0.01 %
+     - 0.031, 0.02 %, 0.05 %
+     - 0.547 (residual_common_down), 0.79 %, 0.11 %
+   * - sample 3
+     - 0.031, 0.07 %, 0.01 %
+     - 0.014, 0.03 %, 0.01 %
+     - 0.024, 0.01 %, 0.06 %
+     - 0.171 (trip_top), 0.87 %, 0.05 %
+   * - sample 7
+     - 0.016, 0.03 %, 0.01 %
+     - 0.012, 0.01 %, 0.00 %
+     - 0.703 (residual_near_bottom), 0.05 %, 0.06 %
+     - 0.203 (residual_refresh_up), 1.05 %, 0.13 %
+
+``python3 tests/accuracy.py ladder FOLDER FOLDER ...`` prints these lines from the runs' logs.
+
+**What converges.** Decision time and energy move by less than 0.3 % from R2 to R3 and agree with
+G3 within 0.1 %. The bisection resolves 0.0244 mV, or 0.0156 mV inside its +-4 mV window, so a trip
+point that moves by one step already meets or passes the issue's 0.02 mV. From R2 to R3 every
+trip-point figure moved by at most 0.031 mV but trip_top at ss_cold, which moved by two steps
+(0.049 mV): by the issue's bar only tt, ff_hot and sample 7 converge on that pair. R3/16 reads with
+four times the resolution and moved every figure, those after a calibration included, by at most
+0.014 mV in the five cases where it ran through, so at R3 the reading's resolution is what bounds
+the figures and not the tolerances.
+
+**What can flip.** A figure read after a calibration (the residuals, the memory, the refresh and
+common-mode cases) depends on the calibration loop's last decisions. The loop holds the input
+within a step of the trip point by design, so those decisions are marginal, and a change of the
+numerics can flip one, which leaves the trim a fine step (0.3 to 0.5 mV) elsewhere. R3 and G3,
+the same tolerances with two integrators, agree within one bisection step in every figure but
+one: sample 7's residual after the calibration near the bottom end, 0.242 mV with R3 and
+0.945 mV with G3. The fixture holds R3's value, and a run at any setting can read such a figure a
+flip away from it, so the residual rows need about a fine step of margin, as the fourth review's
+0.4 mV of spread (design review E9) showed.
+
+**The reference** is R3, written to ``tests/cases/cal_reference.csv`` by ``python3
+benches/comparator/ladder.py fixture``. ``make signoff`` runs ``tests/accuracy.py`` after
+``signoff run`` on the logs of the six cases (trip-point figures within 0.05 mV, decision time
+within 3 %, energy within 1 %); a case with a figure outside stands in signoff/pending as
+tests:accuracy.py:CASE and does not fail CI, and a listed case with none outside fails it.
+
+**The sign-off deck against the reference.** S0 reads decision time 0.8 to 1.6 % short and
+energy within 0.8 %, inside the tolerances. Its trip-point figures miss in every case: the ends
+of the trim and the span by 0.07 to 0.29 mV, and the figures after a calibration by up to
+0.55 mV. Sample 23 reads a memory of 0.102 mV, over the row, where R3 reads 0.023 mV and G3
+0.008 mV. KLU (K0) took 9 to 27 % less CPU per run and lay as far from R3 as S0, moving S0's
+figures by at most 0.33 mV (ff_hot's residual near the top end, after a calibration) and the
+rest by at most 0.05 mV. It is not taken: in this landing's pytest run with it, two of the bench
+tests' schematic runs aborted with ``Timestep too small`` (the unbracketed run at tt, 0.237 us,
+and the +15 mV run of ``tests/test_cal_reset.py`` at ss_cold, 1.155 us), which Sparse runs
+through.
+
+**A tighter deck.** R2 reads every figure of the six cases within the tolerances of R3, at 2.5
+times the CPU time of S0; R3 costs 4.5 times. Read whole at R2, the
+comparator's spec would take about 2.5 times its minutes. The issue's restructure keeps the
+pumping cycles (about 850 of 1150, and 200 of the 239 s of the profile above) at the loose
+setting and reads each figure in a restarted transient at a tight one. A first version of it,
+pumping at S0 and reading at reltol 3e-5, trtol 1 and a 0.5 ns step from ``.ic`` of TP, TN and
+TRIM, was run in the session before this landing on the same six cases (its folders were lost
+with that machine and are not re-run here): at tt every figure lay within 0.031 mV of R3, at the
+samples the figures after a calibration moved by up to 0.69 mV, the size of R3 against G3 at
+sample 7, and its bisections at the tight setting cost 1.7 to 3.4 times as much per cycle as at
+S0, so its whole run cost about what the deck before cost. It was not landed.
+
+Cost against the budget
+-----------------------
+
+comparator_sky130's spec and faults take about 210 core-minutes against the budget's 70 (Budgets in
+the plan), and the fresh-clone ``.ci/run`` on 8 cores took 52.8 minutes before this landing. The
+gap is not in the tolerances or the solver: KLU would take 9 to 27 % off a cal run but aborts where
+Sparse does not (above), every figure read at the tolerances that the reference asks for costs 2.5
+to 5 times its time at S0, and the pumping cycles cannot run much looser: in the session before
+this landing a cut deck pumped at reltol 1e-3 left TP - TN 0.56 mV from the reference's end state,
+about 0.05 mV at the input, against 0.05 mV of TP - TN at S0 (quoted from that session's notes; its
+folders were lost and it was not re-run). The 43 runs of the 40 samples and three corners, each
+with every stage, are most of the minutes, so the budget needs fewer cycles per run or fewer runs,
+not a looser setting, and issue 22 stays open with that shortfall.

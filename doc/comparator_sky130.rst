@@ -1019,8 +1019,10 @@ samples 1 and 29 0.133 mV, six samples more than 0.1 mV. Copies of those three d
 ``power_up`` and the two memory stages, run by ngspice under signoff's init, read the same at
 the deck's ``reltol=3e-4`` and 0.008 mV both ways at ``reltol=1e-4``, as in every landing before.
 The misses are therefore the deck's reading of the trip point, about +-0.05 mV per bisection at
-``reltol=3e-4``, and memory_mc stands in ``signoff/pending`` until issue 22 sets the deck's
-tolerance against a converged reference.
+``reltol=3e-4``, and memory_mc stands in ``signoff/pending``. The converged reference of bench
+cal (``doc/ci_time.rst``, Accuracy of bench cal) reads sample 23's memory at 0.023 mV
+where the deck reads 0.102 mV, and it reads every case's memory at 0.008 to 0.023 mV; the deck's
+tolerance is not changed yet (issue 22).
 
 The block measures 8965 um2, most of it the two 39 um storage capacitors. The specification's
 stretch row for area (2500 um2) gates nothing, so its bound stands as a goal in
@@ -1135,7 +1137,13 @@ corner and sample, as stages of one transient with ``stop``, ``alter`` and ``res
 restarts from ``.ic`` of TP and TN for the refresh cases. Each stop is ``stop when time ge T``
 after ``delete all``, because ``stop when time = T`` is missed when no time point lands on T. The
 deck sets ``trtol=1`` and ``reltol=3e-4``, because with the default tolerances at a 100 ps step
-the regeneration was under-resolved and the schematic showed a false 3.3 mV trip point. Bench
+the regeneration was under-resolved and the schematic showed a false 3.3 mV trip point, and it
+solves with KLU. Against the deck's converged reference (``doc/ci_time.rst``, Accuracy of bench
+cal) these tolerances read decision time and energy within 1.6 and 0.9 %, but the ends of the
+trim up to 0.29 mV off and figures after a calibration up to 0.55 mV off, and ``make signoff``
+compares every sign-off run with the reference. Every transient must reach the time it was
+stopped for: one that ends short, as after ``Timestep too small``, leaves the run without
+figures, so it fails. Bench
 ``hold`` (``benches/comparator/hold.sp``) drives to the top end, then holds 100 us four times from
 ``.ic``: CLK parked low and high, at gmin 1e-15 and 1e-17 S. ``option gmin`` must follow
 ``reset``, or ``reset`` drops it.

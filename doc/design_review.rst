@@ -225,7 +225,10 @@ changed plan. E1 to E7 and E9 are carried by the issues named.
        about 0.4 mV of numerical spread
      - A converged reference of bench ``cal``, the cost cut against it, grid points that
        replace crossing rows
-     - ``doc/ci_time.rst`` and a fixture in ``tests/cases/`` (issue 22)
+     - ``doc/ci_time.rst`` (Accuracy of bench cal, Cost against the budget) and the fixture
+       ``tests/cases/cal_reference.csv``, which ``make signoff`` compares with every sign-off run.
+       The reference stands; the sign-off deck misses it in all six cases (listed in
+       ``signoff/pending``) and the cost cut is not made (issue 22)
    * - E5
      - One VTRIM source serves every comparator on a signal
      - The pin table states the source limit per net and the charge per block

@@ -74,7 +74,9 @@ cloadn OUTN 0 5f
 * At the default tolerances the regeneration is under-resolved, and with a 100 ps step the trip
 * point of the symmetric schematic came out 3.3 mV off zero at tt. With these tolerances it
 * agrees with a 2 ps step within one bisection step at tt, ss_cold and ff_hot, while the step
-* may still grow to 1 ns between clock edges.
+* may still grow to 1 ns between clock edges. Against the deck's converged reference
+* (doc/ci_time.rst, Accuracy of bench cal) they still read the ends of the trim up to 0.29 mV
+* off and decision time up to 1.6 % short; tests/accuracy.py compares every sign-off run with it.
 .option trtol=1 reltol=3e-4
 
 .control
@@ -164,7 +166,8 @@ foreach stage $stages
   let row = $stage
   let cycles = cycles + row[0] + row[1] + (steps + 6) * (1 + (row[8] ne 0))
 end
-let tran_stop = first_edge + (cycles + 1) * period
+* The decision-time and energy cycles after the stages take 20 cycles more.
+let tran_stop = first_edge + (cycles + 22) * period
 let cycle = 0
 let rst_on = 1
 let cal_on = 0
@@ -174,11 +177,19 @@ let logic_high = 0
 let tp_kept = 0
 let tn_kept = 0
 
+* STOPS
+* Every transient must reach the time that it was stopped for, within 1 ps of rounding. One that
+* ends short, as a run aborted by "Timestep too small" does (a later resume then starts a new
+* transient from 0), or as one whose stop lies past tran_stop does, is counted, and a run with
+* any prints no figure.
+let short_stops = 0
+
 * POWER-UP
 * Everything starts at 0 V. The first cycle only sets the SR latch.
 let read_time = first_edge + read_delay
 stop when time ge $&read_time
 tran 100p $&tran_stop 0 1n uic
+let short_stops = short_stops + (time[length(time) - 1] lt read_time - 1p)
 let logic_high = v(VDD)[length(time) - 1]
 
 foreach stage $stages
@@ -203,6 +214,7 @@ foreach stage $stages
     delete all
     stop when time ge $&read_time
     tran 100p $&tran_stop 0 1n
+    let short_stops = short_stops + (time[length(time) - 1] lt read_time - 1p)
   end
 
   * HELD INPUT AND COMMON MODE
@@ -278,6 +290,7 @@ foreach stage $stages
       delete all
       stop when time ge $&control_time
       resume
+      let short_stops = short_stops + (time[length(time) - 1] lt control_time - 1p)
       let rst_on = want_rst
       let cal_on = want_cal
       let fast_on = want_fast
@@ -295,6 +308,7 @@ foreach stage $stages
       delete all
       stop when time ge $&read_time
       resume
+      let short_stops = short_stops + (time[length(time) - 1] lt read_time - 1p)
       let decision = v(OUTP)[length(time) - 1] gt v(OUTN)[length(time) - 1]
 
       * CLOCK
@@ -387,6 +401,7 @@ let read_time = first_edge + cycle * period + read_delay
 delete all
 stop when time ge $&read_time
 resume
+let short_stops = short_stops + (time[length(time) - 1] lt read_time - 1p)
 let sequence_start = cycle + 1
 let rising = 1
 let index = 0
@@ -402,12 +417,18 @@ while index < 18
   delete all
   stop when time ge $&read_time
   resume
+  let short_stops = short_stops + (time[length(time) - 1] lt read_time - 1p)
   let index = index + 1
 end
 let end_time = first_edge + (cycle + 1) * period - 0.5n
 delete all
 stop when time ge $&end_time
 resume
+let short_stops = short_stops + (time[length(time) - 1] lt end_time - 1p)
+if short_stops gt 0
+  echo cal: $&short_stops transients ended before their stop time and no figure is printed
+  quit
+end
 
 * DECISION TIME
 * The first two cycles after two settling cycles, one of each polarity. The later of the two

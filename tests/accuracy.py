@@ -1,0 +1,181 @@
+import csv
+import math
+import re
+from pathlib import Path
+
+# Bench cal against its converged reference: trip-point figures in mV, decision time and energy.
+TRIP_MV = 0.05
+DECISION_TIME = 0.03
+ENERGY = 0.01
+
+
+def tolerance(figure):
+    """(absolute mV, relative) for a compared figure, or None for one that is not compared."""
+    if figure == "tdec_ns":
+        return (0, DECISION_TIME)
+    if figure == "energy_fj":
+        return (0, ENERGY)
+    if figure.endswith("_mv"):
+        return (TRIP_MV, 0)
+    return None
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise ValueError(f"{where}: no number in {text!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def read_reference(path):
+    """{case: {figure: value}} from the fixture, whose lines starting with # are notes; a garbled,
+    repeated or missing entry fails."""
+    reference = {}
+    with open(path, newline="") as stream:
+        lines = [line for line in stream if not line.startswith("#")]
+        for line, record in enumerate(csv.DictReader(lines), start=2):
+            case, figure = record.get("case"), record.get("figure")
+            if not case or not figure:
+                raise ValueError(f"{path}:{line}: no case or figure")
+            figures = reference.setdefault(case, {})
+            if figure in figures:
+                raise ValueError(f"{path}:{line}: {case} {figure} twice")
+            figures[figure] = number(record.get("value"), f"{path}:{line}")
+    if not reference:
+        raise ValueError(f"{path}: no figures")
+    return reference
+
+
+def read_log(path, figures):
+    """The printed value of each of `figures` in an ngspice log; a missing or repeated one fails."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if match and match.group(1) in figures:
+            if match.group(1) in found:
+                raise ValueError(f"{path}: {match.group(1)} printed twice")
+            found[match.group(1)] = number(match.group(2), f"{path}: {match.group(1)}")
+    missing = sorted(set(figures) - set(found))
+    if missing:
+        raise ValueError(f"{path}: no value for {', '.join(missing)}")
+    return found
+
+
+def misses(reference, readings):
+    """Every compared figure of `readings` ({case: {figure: value}}) that lies outside its
+    tolerance about the reference, or is missing."""
+    found = []
+    for case, figures in sorted(reference.items()):
+        if case not in readings:
+            found.append(f"{case}: not read")
+            continue
+        for figure, expected in sorted(figures.items()):
+            limits = tolerance(figure)
+            if limits is None:
+                continue
+            if figure not in readings[case]:
+                found.append(f"{case} {figure}: not read")
+                continue
+            apart = readings[case][figure] - expected
+            allowed = limits[0] + limits[1] * abs(expected)
+            if not abs(apart) <= allowed:
+                found.append(f"{case} {figure}: {readings[case][figure]:.6g} against {expected:.6g}")
+    return found
+
+
+def moves(before, after):
+    """Between two settings' figures of one case: the trip-point figure that moved most and its
+    move in mV, and the relative moves of decision time and energy. A figure of one only fails."""
+    if set(before) != set(after):
+        raise ValueError(f"figures differ: {sorted(set(before) ^ set(after))}")
+    trip = max((abs(after[name] - before[name]), name) for name in before if name.endswith("_mv"))
+    relative = {name: abs(after[name] - before[name]) / abs(before[name]) for name in ("tdec_ns", "energy_fj")}
+    return {"trip_mv": trip[0], "trip_figure": trip[1], **relative}
+
+
+def compare(reference_path, runs):
+    """Reads RUNS/CASE/run.log for every case of the reference and returns (lines, misses)."""
+    reference = read_reference(reference_path)
+    readings, lines = {}, []
+    for case, figures in sorted(reference.items()):
+        log = Path(runs) / case / "run.log"
+        try:
+            readings[case] = read_log(log, figures)
+        except (OSError, ValueError) as error:
+            lines.append(f"{case}: {error}")
+            continue
+        for figure, expected in sorted(figures.items()):
+            if tolerance(figure) is not None:
+                lines.append(f"{case} {figure} {readings[case][figure]:.6g} reference {expected:.6g}"
+                             f" apart {readings[case][figure] - expected:+.4g}")
+    return lines, misses(reference, readings)
+
+
+def ladder(folders, cases):
+    """One line per case and pair of neighbouring settings: how far the figures moved."""
+    lines = []
+    for case in cases:
+        for looser, tighter in zip(folders, folders[1:]):
+            logs = [Path(folder) / case / "run.log" for folder in (looser, tighter)]
+            figures = FIGURES + (CORNER_FIGURES if case in CORNERS else ())
+            before, after = (read_log(log, figures) for log in logs)
+            move = moves(before, after)
+            lines.append(f"{case} {Path(looser).name}->{Path(tighter).name} trip {move['trip_mv']:.4f} mV"
+                         f" ({move['trip_figure']}) tdec {100 * move['tdec_ns']:.3f} %"
+                         f" energy {100 * move['energy_fj']:.3f} %")
+    return lines
+
+
+FIGURES = (
+    "native_mv", "trip_top_mv", "trip_bottom_mv", "fine_up_mv", "fine_down_mv", "coarse_up_mv",
+    "coarse_down_mv", "residual_power_up_mv", "residual_from_top_mv", "residual_from_bottom_mv",
+    "residual_near_top_mv", "residual_near_bottom_mv", "residual_common_up_mv", "residual_common_down_mv",
+    "residual_refresh_up_mv", "residual_refresh_down_mv", "memory_up_mv", "memory_down_mv",
+    "tdec_ns", "energy_fj",
+)
+
+# A mismatch sample skips the calibrations at the ends of the common-mode range.
+CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNER_FIGURES = ("residual_common_low_mv", "residual_common_high_mv")
+
+
+def listed_cases(pending):
+    """The cases that signoff/pending lists as tests:accuracy.py:CASE."""
+    cases = set()
+    for line in Path(pending).read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        if key.startswith("tests:accuracy.py:"):
+            cases.add(key.split(":", 2)[2])
+    return cases
+
+
+def verdict(found, listed):
+    """(failing, excused, stale): misses of unlisted cases and every figure not read, misses of
+    listed cases, and listed cases without a miss, whose rows must go."""
+    failing, excused = [], []
+    for miss in found:
+        case = miss.split()[0].rstrip(":")
+        (excused if case in listed and not miss.endswith("not read") else failing).append(miss)
+    missed = {miss.split()[0].rstrip(":") for miss in found}
+    return failing, excused, sorted(listed - missed)
+
+
+if __name__ == "__main__":
+    import sys
+
+    if sys.argv[1:2] == ["ladder"] and len(sys.argv) >= 4:
+        print("\n".join(ladder(sys.argv[2:], ("tt", "ss_cold", "ff_hot", "s23", "s3", "s7"))))
+        sys.exit(0)
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: python3 tests/accuracy.py REFERENCE_CSV RUNS_FOLDER PENDING\n"
+                         "       python3 tests/accuracy.py ladder SETTING_FOLDER SETTING_FOLDER ...")
+    lines, found = compare(sys.argv[1], sys.argv[2])
+    failing, excused, stale = verdict(found, listed_cases(sys.argv[3]))
+    print("\n".join(lines))
+    print("\n".join([f"outside: {miss}" for miss in failing] + [f"outside, listed in pending: {miss}" for miss in excused]
+                    + [f"listed in pending but within its tolerance: {case}" for case in stale]))
+    print("accuracy against the reference:", "FAIL" if failing or stale else "met or listed")
+    sys.exit(1 if failing or stale else 0)

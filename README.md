@@ -13,7 +13,10 @@ make test
 ```
 
 `make setup` makes `.venv` with the `rotrim` package and its pinned dependencies. `make test`
-runs the unit tests and then `signoff run` on every configuration in `signoff/`.
+runs the unit tests and then `signoff run` on every configuration in `signoff/`, and then
+compares bench cal's figures at tt, ss_cold, ff_hot and three mismatch samples with the deck's
+converged reference, `tests/cases/cal_reference.csv` (`tests/accuracy.py`; a case outside it
+stands in `signoff/pending` as `tests:accuracy.py:CASE`).
 
 ## Sign-off
 
