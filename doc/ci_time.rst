@@ -331,7 +331,8 @@ mV, and the relative moves of decision time and energy):
      - 0.703 (residual_near_bottom), 0.05 %, 0.06 %
      - 0.203 (residual_refresh_up), 1.05 %, 0.13 %
 
-``python3 tests/accuracy.py ladder FOLDER FOLDER ...`` prints these lines from the runs' logs.
+``python3 benches/comparator/ladder.py table FOLDER FOLDER -- CASE ...`` prints these lines from
+the runs' logs, and fails on a run that aborted.
 
 **What converges.** Decision time and energy move by less than 0.3 % from R2 to R3 and agree with
 G3 within 0.1 %. The bisection resolves 0.0244 mV, or 0.0156 mV inside its +-4 mV window, so a trip

@@ -1137,9 +1137,9 @@ corner and sample, as stages of one transient with ``stop``, ``alter`` and ``res
 restarts from ``.ic`` of TP and TN for the refresh cases. Each stop is ``stop when time ge T``
 after ``delete all``, because ``stop when time = T`` is missed when no time point lands on T. The
 deck sets ``trtol=1`` and ``reltol=3e-4``, because with the default tolerances at a 100 ps step
-the regeneration was under-resolved and the schematic showed a false 3.3 mV trip point, and it
-solves with KLU. Against the deck's converged reference (``doc/ci_time.rst``, Accuracy of bench
-cal) these tolerances read decision time and energy within 1.6 and 0.9 %, but the ends of the
+the regeneration was under-resolved and the schematic showed a false 3.3 mV trip point.
+Against the deck's converged reference (``doc/ci_time.rst``, Accuracy of bench cal) these
+tolerances read decision time and energy within 1.6 and 0.8 %, but the ends of the
 trim up to 0.29 mV off and figures after a calibration up to 0.55 mV off, and ``make signoff``
 compares every sign-off run with the reference. Every transient must reach the time it was
 stopped for: one that ends short, as after ``Timestep too small``, leaves the run without

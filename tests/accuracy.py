@@ -86,16 +86,6 @@ def misses(reference, readings):
     return found
 
 
-def moves(before, after):
-    """Between two settings' figures of one case: the trip-point figure that moved most and its
-    move in mV, and the relative moves of decision time and energy. A figure of one only fails."""
-    if set(before) != set(after):
-        raise ValueError(f"figures differ: {sorted(set(before) ^ set(after))}")
-    trip = max((abs(after[name] - before[name]), name) for name in before if name.endswith("_mv"))
-    relative = {name: abs(after[name] - before[name]) / abs(before[name]) for name in ("tdec_ns", "energy_fj")}
-    return {"trip_mv": trip[0], "trip_figure": trip[1], **relative}
-
-
 def compare(reference_path, runs):
     """Reads RUNS/CASE/run.log for every case of the reference and returns (lines, misses)."""
     reference = read_reference(reference_path)
@@ -112,34 +102,6 @@ def compare(reference_path, runs):
                 lines.append(f"{case} {figure} {readings[case][figure]:.6g} reference {expected:.6g}"
                              f" apart {readings[case][figure] - expected:+.4g}")
     return lines, misses(reference, readings)
-
-
-def ladder(folders, cases):
-    """One line per case and pair of neighbouring settings: how far the figures moved."""
-    lines = []
-    for case in cases:
-        for looser, tighter in zip(folders, folders[1:]):
-            logs = [Path(folder) / case / "run.log" for folder in (looser, tighter)]
-            figures = FIGURES + (CORNER_FIGURES if case in CORNERS else ())
-            before, after = (read_log(log, figures) for log in logs)
-            move = moves(before, after)
-            lines.append(f"{case} {Path(looser).name}->{Path(tighter).name} trip {move['trip_mv']:.4f} mV"
-                         f" ({move['trip_figure']}) tdec {100 * move['tdec_ns']:.3f} %"
-                         f" energy {100 * move['energy_fj']:.3f} %")
-    return lines
-
-
-FIGURES = (
-    "native_mv", "trip_top_mv", "trip_bottom_mv", "fine_up_mv", "fine_down_mv", "coarse_up_mv",
-    "coarse_down_mv", "residual_power_up_mv", "residual_from_top_mv", "residual_from_bottom_mv",
-    "residual_near_top_mv", "residual_near_bottom_mv", "residual_common_up_mv", "residual_common_down_mv",
-    "residual_refresh_up_mv", "residual_refresh_down_mv", "memory_up_mv", "memory_down_mv",
-    "tdec_ns", "energy_fj",
-)
-
-# A mismatch sample skips the calibrations at the ends of the common-mode range.
-CORNERS = ("tt", "ss_cold", "ff_hot")
-CORNER_FIGURES = ("residual_common_low_mv", "residual_common_high_mv")
 
 
 def listed_cases(pending):
@@ -166,12 +128,8 @@ def verdict(found, listed):
 if __name__ == "__main__":
     import sys
 
-    if sys.argv[1:2] == ["ladder"] and len(sys.argv) >= 4:
-        print("\n".join(ladder(sys.argv[2:], ("tt", "ss_cold", "ff_hot", "s23", "s3", "s7"))))
-        sys.exit(0)
     if len(sys.argv) != 4:
-        raise SystemExit("usage: python3 tests/accuracy.py REFERENCE_CSV RUNS_FOLDER PENDING\n"
-                         "       python3 tests/accuracy.py ladder SETTING_FOLDER SETTING_FOLDER ...")
+        raise SystemExit("usage: python3 tests/accuracy.py REFERENCE_CSV RUNS_FOLDER PENDING")
     lines, found = compare(sys.argv[1], sys.argv[2])
     failing, excused, stale = verdict(found, listed_cases(sys.argv[3]))
     print("\n".join(lines))

@@ -1,7 +1,7 @@
 import math
 
 import pytest
-from accuracy import compare, listed_cases, misses, moves, read_log, read_reference, verdict
+from accuracy import compare, listed_cases, misses, read_log, read_reference, verdict
 
 REFERENCE = {"tt": {"residual_mv": 0.8, "tdec_ns": 1.5, "energy_fj": 240.0, "settle_cycles": 6}}
 
@@ -84,22 +84,6 @@ def test_compare_reads_each_case_folder(tmp_path):
     (tmp_path / "tt" / "run.log").unlink()
     lines, found = compare(reference, tmp_path)
     assert "tt: not read" in found
-
-
-def test_moves_picks_the_largest_trip_move_in_both_orders():
-    before = {"native_mv": 10.0, "residual_mv": 0.8, "tdec_ns": 1.5, "energy_fj": 240.0}
-    small_first = dict(before, native_mv=10.01, residual_mv=0.85)
-    large_first = dict(before, native_mv=10.05, residual_mv=0.81)
-    assert moves(before, small_first)["trip_figure"] == "residual_mv"
-    assert moves(before, large_first)["trip_figure"] == "native_mv"
-    assert math.isclose(moves(small_first, before)["trip_mv"], 0.05)
-    assert math.isclose(moves(before, dict(before, tdec_ns=1.53))["tdec_ns"], 0.02)
-    assert math.isclose(moves(before, dict(before, energy_fj=228.0))["energy_fj"], 0.05)
-
-
-def test_moves_of_unequal_figure_sets_fail():
-    with pytest.raises(ValueError):
-        moves({"native_mv": 1.0, "tdec_ns": 1.0, "energy_fj": 1.0}, {"tdec_ns": 1.0, "energy_fj": 1.0})
 
 
 def test_listed_cases_are_read_from_pending(tmp_path):

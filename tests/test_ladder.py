@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -57,5 +58,38 @@ def test_fixture_writes_what_the_runs_printed(tmp_path):
 def test_fixture_of_an_unfinished_run_fails(tmp_path):
     (tmp_path / "tt").mkdir()
     (tmp_path / "tt" / "run.log").write_text("native_mv = -0.7\ntdec_ns = 1.4\n")
+    with pytest.raises(SystemExit):
+        ladder.fixture(tmp_path / "reference.csv", [f"tt={tmp_path / 'tt'}"])
+
+def test_moves_picks_the_largest_trip_move_in_both_orders():
+    before = {"native_mv": 10.0, "residual_mv": 0.8, "tdec_ns": 1.5, "energy_fj": 240.0}
+    small_first = dict(before, native_mv=10.01, residual_mv=0.85)
+    large_first = dict(before, native_mv=10.05, residual_mv=0.81)
+    assert ladder.moves(before, small_first)["trip_figure"] == "residual_mv"
+    assert ladder.moves(before, large_first)["trip_figure"] == "native_mv"
+    assert math.isclose(ladder.moves(small_first, before)["trip_mv"], 0.05)
+    assert math.isclose(ladder.moves(before, dict(before, tdec_ns=1.53))["tdec_ns"], 0.02)
+    assert math.isclose(ladder.moves(before, dict(before, energy_fj=228.0))["energy_fj"], 0.05)
+
+
+def test_moves_of_unequal_figure_sets_fail():
+    with pytest.raises(SystemExit):
+        ladder.moves({"native_mv": 1.0, "tdec_ns": 1.0, "energy_fj": 1.0}, {"tdec_ns": 1.0, "energy_fj": 1.0})
+
+
+
+def test_table_reads_each_setting_and_leaves_out_derived_figures(tmp_path):
+    for setting, native, span in (("R2", "-0.70", "40.0"), ("R3", "-0.72", "40.5")):
+        (tmp_path / setting / "tt").mkdir(parents=True)
+        (tmp_path / setting / "tt" / "run.log").write_text(
+            f"native_mv = {native}\nspan_mv = {span}\ntdec_ns = 1.5\nenergy_fj = 240\n")
+    lines = ladder.table([tmp_path / "R2", tmp_path / "R3"], ["tt"])
+    assert lines == ["tt R2->R3 trip 0.0200 mV (native_mv) tdec 0.000 % energy 0.000 %"]
+
+
+def test_fixture_of_an_aborted_run_fails(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "run.log").write_text(
+        "doAnalyses: TRAN:  Timestep too small; time = 3.091e-06\nnative_mv = -0.7\ntdec_ns = 1.4\nenergy_fj = 237\n")
     with pytest.raises(SystemExit):
         ladder.fixture(tmp_path / "reference.csv", [f"tt={tmp_path / 'tt'}"])
