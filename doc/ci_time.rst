@@ -148,6 +148,14 @@ Each landing records the wall time of ``.ci/run`` per configuration, faults incl
        The 2-core record was not made in this landing: the deck's figures and cycles are
        unchanged, so it stands where 0756528 left it (136.9, over CI's hard 120)
      - the whole of ``.ci/run`` on the landing commit is in the landing note
+   * - loose pumping, tight reading (this landing)
+     - 8 cores, beside pytest for its first 15 minutes and single ladder and Monte Carlo runs
+       throughout
+     - ``make signoff`` on the working tree before the commit: spec 39.9, faults 13.4, upper
+       figures because of the runs beside it; pytest 15.1 beside it (166 passed, the listed span case xfailed, and the planted-memory case
+       listed before passed, so its mark and row went)
+     - the whole of ``.ci/run`` on the landing commit, under ``taskset -c 0,1`` with nothing else
+       running, is in the landing note
 
 Each cal run simulates about 990 clock cycles with tight tolerances (``trtol=1``,
 ``reltol=3e-4``), which the trip point needs at a 100 ps print step. The 40 mismatch samples of
@@ -371,27 +379,98 @@ and the +15 mV run of ``tests/test_cal_reset.py`` at ss_cold, 1.155 us), which S
 through.
 
 **A tighter deck.** R2 reads every figure of the six cases within the tolerances of R3, at 2.5
-times the CPU time of S0; R3 costs 4.5 times. Read whole at R2, the
-comparator's spec would take about 2.5 times its minutes. The issue's restructure keeps the
-pumping cycles (about 850 of 1150, and 200 of the 239 s of the profile above) at the loose
-setting and reads each figure in a restarted transient at a tight one. A first version of it,
-pumping at S0 and reading at reltol 3e-5, trtol 1 and a 0.5 ns step from ``.ic`` of TP, TN and
-TRIM, was run in the session before this landing on the same six cases (its folders were lost
-with that machine and are not re-run here): at tt every figure lay within 0.031 mV of R3, at the
-samples the figures after a calibration moved by up to 0.69 mV, the size of R3 against G3 at
-sample 7, and its bisections at the tight setting cost 1.7 to 3.4 times as much per cycle as at
-S0, so its whole run cost about what the deck before cost. It was not landed.
+times the CPU time of S0; R3 costs 4.5 times. Read whole at R2, the comparator's spec would take
+about 2.5 times its minutes, so the deck was split instead (next section).
+
+Loose pumping, tight reading
+----------------------------
+
+Since this landing bench ``cal`` runs two settings. The cycles that only move the trim (the
+resets, and every stage of more than 16 pump or reset cycles: power-up, the drives to the ends,
+the calibrations from the ends, near the ends and at the common-mode ends) run at the loose
+setting, reltol 3e-4 and trtol 1 with a 1 ns step, as the whole deck did before. At the first
+test of such a stage the deck starts a new transient from ``.ic`` of TP, TN and TRIM at the
+tight setting, and every bisection, single pump step, memory stage, refresh, and the closing
+decision-time and energy cycles run there, until the next stage that moves the trim restarts at
+the loose setting. ``mid_trim`` and ``coarse_down`` now start a transient of their own with TP
+and TN at VTRIM and RST high, in place of their 1.2 us resets, which leaves no calibrated trim
+on the nodes at any corner and saves 240 reset cycles per run.
+
+We chose the two settings on the six cases of the reference, ngspice under signoff's init, one
+core each and eight runs at a time, on the extracted netlist of commit 4a6a05b (the folders of
+its sign-off run, with the deck spliced in as signoff writes it). CPU seconds are from
+``/usr/bin/time``; the moves are the largest distance from R3 of a figure read without a
+calibration before it (the trim ends, span, steps, native offset and memory), of a figure read
+after one (the residuals), and of decision time and energy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck (loose; tight)
+     - CPU seconds, tt, ss_cold, ff_hot, samples 23, 3, 7
+     - Largest move from R3: read, after a calibration (mV), at the corners and at the samples
+     - Decision time, energy
+   * - S0, the deck before (3e-4, 1, 1 ns throughout)
+     - 278, 299, 275, 239, 217, 214
+     - 0.12 to 0.29 and 0.03 to 0.11; 0.07 to 0.20 and 0.13 to 0.55
+     - -0.8 to -1.6 %, within 0.8 %
+   * - 3e-4, 1, 1 ns; 1e-4, 1, 1 ns
+     - 310, 318, 289, 247, 242, 254
+     - 0.02 to 0.15 and 0.02 to 0.08; 0.02 to 0.05 and 0.17 to 0.69
+     - -0.4 to -0.8 %, within 0.5 %
+   * - 3e-4, 1, 1 ns; 5e-5, 1, 1 ns
+     - 290, 309, 277, 239 (samples 3 and 7 not run)
+     - 0.04 to 0.12 and 0.06 to 0.67; 0.10 and 0.44
+     - -0.3 to -0.6 %, within 0.3 %
+   * - **3e-4, 1, 1 ns; 3e-5, 1, 1 ns (taken)**
+     - 303, 323, 293, 260; 269 and 273 for samples 3 and 7, which ran beside a sign-off run on
+       an overloaded machine
+     - 0.02 to 0.05 and 0.02 to 0.05; 0.05 and 0.13 to 0.70
+     - -0.2 to -0.3 %, within 0.2 %
+   * - 3e-4, 1, 1 ns; 3e-5, 1, 0.5 ns
+     - 356, 372, 329, 293, 282, 281
+     - 0.04 to 0.05 and 0.02 to 0.05; 0.02 to 0.05 and 0.13 to 0.69
+     - -0.15 to -0.45 %, within 0.4 %
+   * - 1e-3, 1, 1 ns; 3e-5, 1, 0.5 ns
+     - 251, 265, 249, 218, 209, 213
+     - 0.02 to 0.07 and 0.61 to 0.72; 0.02 to 0.05 and 0.61 to 0.72
+     - -0.1 to -0.4 %, within 0.4 %
+
+The deck taken reads every figure at tt, ss_cold and ff_hot within the tolerances of R3, and
+every figure at the samples that no calibration precedes, the memory included (sample 23:
+MEMORY23 mV, against 0.023 at R3 and 0.102 at S0). At the samples, residuals after a calibration
+stand up to 0.70 mV from R3, the size of R3 against G3 at sample 7: the calibration loop's last
+decisions are marginal, and any change of the numerics can leave the trim a step or two
+elsewhere (What can flip, above). The same figures at the three corners moved by at most
+0.05 mV. Pumping at reltol 1e-3 is not enough: it costs 10 % less than S0, but the calibrations
+near the ends read their residuals 0.6 to 0.7 mV high in all six cases, corners included, which
+is an error of the pumps and not a flip. The tight reading costs 6 to 9 % more per run than S0
+(the four cases that ran under the same load as S0), after the 240 reset cycles it saves.
 
 Cost against the budget
 -----------------------
 
-comparator_sky130's spec and faults take about 210 core-minutes against the budget's 70 (Budgets in
-the plan), and the fresh-clone ``.ci/run`` on 8 cores took 52.8 minutes before this landing. The
-gap is not in the tolerances or the solver: KLU would take 9 to 27 % off a cal run but aborts where
-Sparse does not (above), every figure read at the tolerances that the reference asks for costs 2.5
-to 5 times its time at S0, and the pumping cycles cannot run much looser: in the session before
-this landing a cut deck pumped at reltol 1e-3 left TP - TN 0.56 mV from the reference's end state,
-about 0.05 mV at the input, against 0.05 mV of TP - TN at S0 (quoted from that session's notes; its
-folders were lost and it was not re-run). The 43 runs of the 40 samples and three corners, each
-with every stage, are most of the minutes, so the budget needs fewer cycles per run or fewer runs,
-not a looser setting, and issue 22 stays open with that shortfall.
+comparator_sky130's spec and faults took about 210 core-minutes against the budget's 70 (Budgets
+in the plan) before this landing, and the loose-and-tight deck adds 6 to 9 % to every cal run, so
+about 225 now. The working-tree ``make signoff`` of this landing took 40 minutes of spec on 8
+cores, with pytest and a Monte Carlo beside it. The cut that the issue asks for is not in the
+tolerances, the solver or the pumping setting:
+
+- Reading at the tolerance that the reference asks for costs 2.5 to 5 times S0 per cycle when
+  the whole deck runs there (R2, R3), and 6 to 9 % of a run when only the readings do.
+- Pumping at reltol 1e-3 saves 10 % and misreads the calibrations near the ends by 0.6 to
+  0.7 mV (above). KLU saves 9 to 27 % and aborts two schematic runs that Sparse runs through.
+- The time points are where the circuit switches. A cut copy of the tt deck (``power_up`` and
+  ``mid_trim``, extracted netlist, S0, 35 s of CPU for 22,638 points) takes 157 points per
+  clocked cycle, 70 of them in the 2 ns after the rising clock edge and 60 in the 2.5 ns after
+  the falling one, where the latch regenerates and the pumps kick and share, and 30 per cycle
+  with the clock parked, 19 of those at the parked clock source's breakpoints. Removing those
+  breakpoints would save about 20 points in each of the 120 to 160 parked cycles a run now has,
+  1 to 2 % of its points.
+
+The minutes are in the number of cycles and runs: 43 full runs for the 40 samples and three
+corners, each with five or seven 64-cycle calibrations, two 63-cycle drives to the ends and
+18 or 20 bisections, plus 6 crossing runs and the faults' 6 cal runs. Every one is a case of the
+specification, so the budget needs fewer runs (the grid worst points replacing crossing rows,
+issue 23) or fewer cycles per case than the protocol has, and issue 22 stays open with that
+shortfall.

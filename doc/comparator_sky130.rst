@@ -934,11 +934,11 @@ link outside the core. Five findings on the extracted netlist set the layout:
 Figures
 -------
 
-From ``signoff run signoff/comparator_sky130.toml`` on the working tree of the decision-time
-change (commit a5999cb), 8 cores, 2026-12-24, on the extracted netlist, with the bench of
-commit ea64543. VTRIM is driven through 500 Ohm with no capacitor at the pin. The hold figures
-are at 85 C with VCM and VTRIM at 1.05 V, and the low-supply droop at ff, 85 C, 1.62 V. Every
-row is met but memory_mc, whose misses are the deck's reading noise (below).
+From ``make signoff`` on the working tree of the loose-and-tight bench (the landing after commit
+4a6a05b), 8 cores, 2026-12-25, on the extracted netlist of the decision-time change (commit
+a5999cb), whose circuit and layout are unchanged since. VTRIM is driven through 500 Ohm with no
+capacitor at the pin. The hold figures are at 85 C with VCM and VTRIM at 1.05 V, and the
+low-supply droop at ff, 85 C, 1.62 V. Every row is met.
 
 .. list-table::
    :header-rows: 1
@@ -950,9 +950,9 @@ row is met but memory_mc, whose misses are the deck's reading noise (below).
      - tt, 40 samples
    * - cal.residual_mv
      - 0.82
-     - 0.77
-     - 0.62
-     - 0.40 to 1.13
+     - 0.73
+     - 0.59
+     - 0.29 to 1.27
    * - cal.settle_cycles
      - 6
      - 8
@@ -960,34 +960,34 @@ row is met but memory_mc, whose misses are the deck's reading noise (below).
      - 6 to 11
    * - cal.span_mv
      - 42.8
-     - 37.7
-     - 47.6
-     - 35.4 to 48.0
+     - 37.6
+     - 47.5
+     - 35.2 to 48.0
    * - cal.step_mv
-     - 0.35
+     - 0.34
      - 0.29
      - 0.37
-     - 0.30 to 0.46
+     - 0.29 to 0.42
    * - cal.step_ratio
-     - 18.6
-     - 13.9
-     - 19.2
-     - 16.9 to 22.0
+     - 19.3
+     - 14.7
+     - 19.6
+     - 16.9 to 19.9
    * - cal.tdec_ns
-     - 1.43
-     - 2.56
-     - 1.01
-     - 1.39 to 1.52
+     - 1.44
+     - 2.58
+     - 1.02
+     - 1.39 to 1.53
    * - cal.energy_fj
-     - 237.5
-     - 187.7
-     - 290.5
-     - 235.0 to 240.2
+     - 237.3
+     - 187.5
+     - 292.1
+     - 234.7 to 239.6
    * - cal.memory_mv
      - 0.008
      - 0.008
-     - 0.008
-     - 0.008 to 0.258
+     - 0.023
+     - 0.008 to 0.039
    * - hold.droop_mv
      - 0.213
      - 0.194
@@ -1000,29 +1000,26 @@ row is met but memory_mc, whose misses are the deck's reading noise (below).
      - 0.440 to 0.565 at ff
    * - native offset (mV, information)
      - -0.71
-     - -0.52
-     - -0.65
+     - -0.49
+     - -0.63
      - -22.6 to 22.3
 
-The rows of the crossings read, in the same run: residual 0.63 mV at ff, 85 C, 1.62 V and 0.66 mV
-at ff, -40 C, 1.95 V; at VCM 0.95 V and 1.05 V, residual 0.85 and 0.65 mV at ss_cold and 0.54 and
-0.68 mV at ff_hot, decision time 2.69 and 2.45 ns at ss_cold, and energy 286.1 and 293.8 fJ at
-ff_hot. Against the design before (``.ci/run`` on a fresh clone of commit 4565243), decision time
-fell from 2.77 to 2.56 ns at ss_cold and from 2.88 to 2.69 ns at its bottom common mode, and
-energy at ff_hot stayed at 290.5 fJ (286.1 and 293.8 fJ at the common-mode ends, against 287.6
-and 294.1 fJ). The other corner figures moved by at most 0.08 mV of residual, 0.03 mV of fine
-step, 0.2 mV of span and 0.7 of step ratio.
+The rows of the crossings read, in the same run: residual 0.65 mV at ff, 85 C, 1.62 V and 0.74 mV
+at ff, -40 C, 1.95 V; at VCM 0.95 V and 1.05 V, residual 0.88 and 0.77 mV at ss_cold and 0.52 and
+0.60 mV at ff_hot, decision time 2.70 and 2.49 ns at ss_cold, and energy 289.4 and 295.2 fJ at
+ff_hot. Against the sign-off deck before (reltol 3e-4 throughout, commit 4a6a05b), decision time
+reads 0.5 to 1.3 % longer, as the reference predicted (``doc/ci_time.rst``, Accuracy of bench
+cal), energy moves by at most 1.7 fJ (ff_hot), the span at ss_cold and ff_hot reads 0.10 and
+0.13 mV shorter, and the step ratio up to 0.8 higher. The ends of the trim are now read within
+0.05 mV of the reference.
 
-The netlist's device order changed with the new devices, so the 40 samples are a new draw. The
-fine step is met in every sample (at most 0.464 mV). Sample 35 reads a memory of 0.258 mV and
-samples 1 and 29 0.133 mV, six samples more than 0.1 mV. Copies of those three decks cut to
-``power_up`` and the two memory stages, run by ngspice under signoff's init, read the same at
-the deck's ``reltol=3e-4`` and 0.008 mV both ways at ``reltol=1e-4``, as in every landing before.
-The misses are therefore the deck's reading of the trip point, about +-0.05 mV per bisection at
-``reltol=3e-4``, and memory_mc stands in ``signoff/pending``. The converged reference of bench
-cal (``doc/ci_time.rst``, Accuracy of bench cal) reads sample 23's memory at 0.023 mV
-where the deck reads 0.102 mV, and it reads every case's memory at 0.008 to 0.023 mV; the deck's
-tolerance is not changed yet (issue 22).
+The fine step is met in every sample (at most 0.424 mV), and so is the memory, 0.039 mV at most
+(sample 11). With the deck before, sample 35 read 0.258 mV and samples 1 and 29 0.133 mV, and
+copies of those decks read 0.008 mV at ``reltol=1e-4``: those misses were the reading of the
+trip point at ``reltol=3e-4``, which the memory stages no longer use. The residual of sample 23
+reads 1.27 mV against 0.84 mV before and 1.23 mV at the reference. It is read after a
+calibration, whose last decisions flip under any change of the numerics, so the residual rows
+keep a fine step or two of margin.
 
 The block measures 8965 um2, most of it the two 39 um storage capacitors. The specification's
 stretch row for area (2500 um2) gates nothing, so its bound stands as a goal in
@@ -1123,7 +1120,18 @@ Three rows miss in one sample each:
   memory stages read 0.133 mV at ``reltol=3e-4`` and 0.039 mV at ``reltol=1e-4``, the deck's
   reading as in every landing before. At ss_cold memory_mc is met (0.070 mV).
 
-Each stands in ``signoff/pending`` under ``corners:comparator``. The steps are met at both
+We ran ff_hot again with the loose-and-tight bench (``make mc CORNER=ff_hot SAMPLES=40`` on the
+working tree of this landing), and every row is met there: residual 1.492 mV (sample 26, mean
+0.728), memory 0.039 mV (samples 10 and 29), fine step 0.433 mV, step ratio 21.1, span
+41.0 mV at the least, decision time 1.074 ns and energy 295.3 fJ (sample 23). So the memory of
+sample 11 was the old deck's reading. Sample 26's residual after the common-mode move is met by
+only 0.5 %, and a flip of the calibration's last decision can take it over. Its trip point follows
+the common mode, which issue 23 carries. At ss_cold only sample 19 was run again with the new
+bench (its ``make mc`` folder with the deck spliced in, ngspice under signoff's init), and its
+span reads 28.79 mV, so that miss is the circuit's.
+
+The table and list above are of the deck before. Of their rows, trim_range_mc at ss_cold stands
+in ``signoff/pending`` under ``corners:comparator``. The steps are met at both
 corners: the fine step reaches 0.415 mV at ss_cold and 0.439 mV at ff_hot, and the step ratio
 19.6 and 25.9. The review's own draw, read with the 200 ns resets, had missed fine_step_mc in
 23 of 40 samples at ss_cold, up to 2.55 mV, and the mended bench's draw of commit ea64543 met it
@@ -1133,26 +1141,30 @@ Bench
 -----
 
 Bench ``cal`` (``benches/comparator/cal.sp``) runs the whole calibration sequence in one run per
-corner and sample, as stages of one transient with ``stop``, ``alter`` and ``resume``, plus two
-restarts from ``.ic`` of TP and TN for the refresh cases. Each stop is ``stop when time ge T``
-after ``delete all``, because ``stop when time = T`` is missed when no time point lands on T. The
-deck sets ``trtol=1`` and ``reltol=3e-4``, because with the default tolerances at a 100 ps step
-the regeneration was under-resolved and the schematic showed a false 3.3 mV trip point.
-Against the deck's converged reference (``doc/ci_time.rst``, Accuracy of bench cal) these
-tolerances read decision time and energy within 1.6 and 0.8 %, but the ends of the
-trim up to 0.29 mV off and figures after a calibration up to 0.55 mV off, and ``make signoff``
-compares every sign-off run with the reference. Every transient must reach the time it was
-stopped for: one that ends short, as after ``Timestep too small``, leaves the run without
-figures, so it fails. Bench
+corner and sample, as stages driven by ``stop``, ``alter`` and ``resume``. Each stop is ``stop
+when time ge T`` after ``delete all``, because ``stop when time = T`` is missed when no time point
+lands on T. The deck runs two settings in transients of their own. The cycles that only move
+the trim run at ``trtol=1`` and ``reltol=3e-4`` with a 1 ns step, because with the default
+tolerances at a 100 ps step the regeneration was under-resolved and the schematic showed a false
+3.3 mV trip point. Every bisection, single pump step, memory stage, refresh, decision time and
+energy runs at ``reltol=3e-5`` in a transient restarted from ``.ic`` of TP, TN and TRIM. Against
+the deck's converged reference (``doc/ci_time.rst``, Loose pumping, tight reading) this reads
+every figure of tt, ss_cold and ff_hot within 0.05 mV, 0.3 % of decision time and 0.2 % of
+energy. At the samples, residuals read after a calibration still stand up to 0.70 mV from the
+reference, because the loop's last decisions are marginal and flip under any change of the
+numerics, so the residual rows need that much margin. ``make signoff`` compares every sign-off
+run with the reference. Every transient must reach the time it was stopped for: one that ends
+short, as after ``Timestep too small``, leaves the run without figures, so it fails. Bench
 ``hold`` (``benches/comparator/hold.sp``) drives to the top end, then holds 100 us four times from
 ``.ic``: CLK parked low and high, at gmin 1e-15 and 1e-17 S. ``option gmin`` must follow
 ``reset``, or ``reset`` drops it.
 
 The step and span figures are read against ``mid_trim``, the trip point with TP = TN = VTRIM.
 ``mid_trim`` follows the power-up calibration, and ``coarse_down`` follows the calibration from
-the top end, so each is reset for 1.2 us, eight time constants at the slowest grid point of bench
-``reset``. From an end of the trim range that leaves about 0.06 mV of TP - TN, or 5 uV at the
-input, against the bisection's 24 uV. ``fine_up``, ``fine_down`` and ``coarse_up`` then take one
+the top end, so each starts a transient of its own with TP and TN at VTRIM and RST high, which
+leaves no calibrated trim on the nodes at any corner. From commit 749c2f9 to this landing each
+was reset for 1.2 us instead, eight time constants at the slowest grid point of bench ``reset``,
+which left about 0.06 mV of TP - TN from an end, or 5 uV at the input. ``fine_up``, ``fine_down`` and ``coarse_up`` then take one
 step each from the trim that the stage before left, and each step is read against the trip point
 of that stage, so they need no reset. Until commit 749c2f9 these four stages were reset for
 200 ns each, and at ss_cold that left about a seventh of the calibrated trim on the nodes (design

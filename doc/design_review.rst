@@ -225,10 +225,12 @@ changed plan. E1 to E7 and E9 are carried by the issues named.
        about 0.4 mV of numerical spread
      - A converged reference of bench ``cal``, the cost cut against it, grid points that
        replace crossing rows
-     - ``doc/ci_time.rst`` (Accuracy of bench cal, Cost against the budget) and the fixture
-       ``tests/cases/cal_reference.csv``, which ``make signoff`` compares with every sign-off run.
-       The reference stands; the sign-off deck misses it in all six cases (listed in
-       ``signoff/pending``) and the cost cut is not made (issue 22)
+     - ``doc/ci_time.rst`` (Accuracy of bench cal, Loose pumping, tight reading, Cost against the
+       budget) and the fixture ``tests/cases/cal_reference.csv``, which ``make signoff`` compares
+       with every sign-off run. Bench ``cal`` pumps at the loose setting and reads at
+       ``reltol=3e-5`` in restarted transients, and meets the reference at the three corners; at
+       the three samples residuals after a calibration still flip by up to 0.70 mV (listed in
+       ``signoff/pending``). The cost cut is not made (issue 22)
    * - E5
      - One VTRIM source serves every comparator on a signal
      - The pin table states the source limit per net and the charge per block
@@ -246,10 +248,11 @@ changed plan. E1 to E7 and E9 are carried by the issues named.
        ``mid_trim`` was reset for 200 ns after power-up, against a reset time constant of about
        100 ns, so the native offset, the steps and the span were read from a state up to a
        seventh of the calibrated trim away from mid-trim
-     - ``mid_trim`` and ``coarse_down``, the stages that follow a calibration, hold RST for
-       1.2 us, eight time constants at the slowest grid point (134 ns at ss, -40 C, 1.62 V,
-       VTRIM 0.95 V, bench ``reset``). ``fine_down`` and ``coarse_up`` take no reset and read
-       their step against the trip point of the stage before
+     - ``mid_trim`` and ``coarse_down``, the stages that follow a calibration, start a
+       transient of their own with TP and TN at VTRIM and RST high (from commit 749c2f9 until
+       the loose-and-tight deck, a 1.2 us reset, eight time constants at the slowest grid point).
+       ``fine_down`` and ``coarse_up`` take no reset and read their step against the trip point
+       of the stage before
      - ``tests/test_cal_reset.py`` plants an input offset of +15 and -15 mV on the schematic at
        ss_cold: the native offset must move by the plant within 0.1 mV and every step stay
        within 0.05 mV. A copy of the deck with the old resets

@@ -10,7 +10,7 @@ from printed import read_values
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "comparator" / "cal.sp"
 CONFIG = ROOT / "tests" / "cases" / "cal_bench.toml"
-COLUMNS = ("reset", "cal", "fast", "input", "common", "end", "keep", "restart", "before")
+COLUMNS = ("reset", "cal", "fast", "input", "common", "end", "keep", "restart", "before", "mid")
 DUT = "xdut VDD VSS CLK INP INN"
 DUT_LINE = "^" + DUT
 VDD = 1.8
@@ -105,13 +105,19 @@ def trim_report():
             r"  echo TRIM $stage $&trip $&tp_end $&tn_end\n")
 
 
+def stages(*names):
+    """A cut stage list, set after every stage's figures are made."""
+    return (r"^(\* STATE)$", f"set stages = ( {' '.join(names)} )\n\\1")
+
+
 RUNS = {
     "nominal": (),
     # The shifted and loaded runs also carry a planted memory, one sign each, which moves
     # neither the native trip point by more than 0.01 mV nor the energy.
-    "shifted": (history(PLANT_UP_MV, 0, constant=5),),
-    "loaded": (history(0, PLANT_DOWN_MV), (r"^(cinp INP CM 1p)$", "\\1\ncknown CLK 0 100f")),
-    "unbracketed": (offset(300),),
+    "shifted": (history(PLANT_UP_MV, 0, constant=5), stages("power_up", "memory_up", "memory_down", "mid_trim")),
+    "loaded": (history(0, PLANT_DOWN_MV), (r"^(cinp INP CM 1p)$", "\\1\ncknown CLK 0 100f"),
+               stages("power_up", "memory_up", "memory_down")),
+    "unbracketed": (offset(300), stages("mid_trim", "to_top", "from_top", "to_bottom", "from_bottom")),
     # Calibrations with a programmed input of each sign, a protocol held beyond the top end,
     # bisections with no pumping between them, a restart without drift (refresh_down) and one
     # with TP and TN moved apart by 2 x dTCM (refresh_up) for the trim gain.
@@ -127,10 +133,13 @@ RUNS = {
         (r"^\.param dtcm=10m$", ".param dtcm=2m"),
         trim_report(),
     ),
-    # The last transient, which holds the decision time and energy, at a 5 ps step.
+    # Cut to power_up and mid_trim, whose restart is the last transient and holds the decision
+    # time and energy, at a 5 ps step.
     "fine": (
-        (r"^    tran 100p \$&tran_stop 0 1n$",
-         "    if row[7] lt 0\n      tran 5p $&tran_stop 0 5p\n    else\n      tran 100p $&tran_stop 0 1n\n    end"),
+        (r"^      tran 100p \$&tran_stop 0 \$&max_step$",
+         "      if row[9] ne 0\n        tran 5p $&tran_stop 0 5p\n      else\n"
+         "        tran 100p $&tran_stop 0 $&max_step\n      end"),
+        stages("power_up", "mid_trim"),
     ),
 }
 
@@ -190,7 +199,7 @@ def test_nominal_schematic_has_no_memory(runs):
 
 
 @pytest.mark.parametrize("name, up, down", [
-    pytest.param("shifted", PLANT_UP_MV, 0, marks=pytest.mark.xfail(reason="listed miss in signoff/pending")),
+    ("shifted", PLANT_UP_MV, 0),
     ("loaded", 0, PLANT_DOWN_MV),
 ])
 def test_planted_memory_is_found(runs, name, up, down):

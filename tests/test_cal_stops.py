@@ -6,13 +6,14 @@ from test_cal_bench import CONFIG, DECK, ROOT
 from test_cal_reset import patched_deck
 
 SHORT_STOP = ROOT / "tests" / "cases" / "cal_short_stop.patch"
-# power_up alone, so the closing decision-time and energy cycles follow soon after the stages.
-CUT = (r"^(let cycles = 1)$", "set stages = ( power_up )\n\\1")
+# Two single pump steps, which start no transient of their own, so the closing decision-time and
+# energy cycles follow soon after the stages in the power-up transient.
+CUT = (r"^(let cycles = 1)$", "set stages = ( fine_up fine_down )\n\\1")
 STOPPED = "transients ended before their stop time and no figure is printed"
 
 
 def run_cut(folder, text):
-    """The log of bench cal cut to power_up, on the schematic at tt."""
+    """The log of bench cal cut to two pump steps, on the schematic at tt."""
     text, count = re.subn(CUT[0], CUT[1], text, flags=re.MULTILINE)
     assert count == 1, "the deck no longer holds exactly one 'let cycles = 1'"
     folder.mkdir(parents=True, exist_ok=True)

@@ -11,10 +11,15 @@ from accuracy import read_reference  # noqa: E402
 RUN = """* run at tt
 .option trtol=1 reltol=3e-4
 .control
+let loose_reltol = 3e-4
+let loose_trtol = 1
+let loose_step = 1n
+let tight_reltol = 3e-5
+let tight_trtol = 1
+let tight_step = 0.5n
 tran 100p $&tran_stop 0 1n uic
 set stages = ( mid_trim )
 let cycles = 1
-    tran 100p $&tran_stop 0 1n
 .endc
 """
 
@@ -33,7 +38,9 @@ def test_deck_sets_every_tolerance_and_drops_the_cut(tmp_path):
     ladder.deck(run_folder(tmp_path), tmp_path / "R3", "1e-5", "0.25", "0.1n", [])
     text = (tmp_path / "R3" / "run.sp").read_text()
     assert ".option trtol=0.25 reltol=1e-5\n" in text
-    assert "tran 100p $&tran_stop 0 0.1n uic\n" in text and "    tran 100p $&tran_stop 0 0.1n\n" in text
+    assert "tran 100p $&tran_stop 0 0.1n uic\n" in text
+    for kind in ("loose", "tight"):
+        assert f"let {kind}_reltol = 1e-5\nlet {kind}_trtol = 0.25\nlet {kind}_step = 0.1n\n" in text
     assert "set stages" not in text
     assert (tmp_path / "R3" / ".spiceinit").read_text() == "set num_threads=1\n"
 

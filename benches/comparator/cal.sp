@@ -7,6 +7,7 @@ Comparator offset calibration: power-up, memory, trim range, pump steps, calibra
 .param dtcm=10m
 .param tp_start=0
 .param tn_start=0
+.param trim_shift=0
 .csparam vcm={vcm} vcm_low={vcm_low} vcm_high={vcm_high} dvcm={dvcm} dtcm={dtcm}
 * signoff sets MC_MM_SWITCH to 1 in a mismatch sample and to 0 at a corner.
 .csparam sampled={MC_MM_SWITCH}
@@ -67,16 +68,18 @@ xdut VDD VSS CLK INP INN OUTP OUTN CAL FAST RST TRIM comparator
 cloadp OUTP 0 5f
 cloadn OUTN 0 5f
 * The storage capacitors return to VTRIM. TRIM starts at its level, so at power-up the reset
-* path alone brings TP and TN up from 0 V.
-.ic v(xdut.TP)={tp_start} v(xdut.TN)={tn_start} v(TRIM)={vcm}
+* path alone brings TP and TN up from 0 V. A restart sets TRIM to the stage's common mode.
+.ic v(xdut.TP)={tp_start} v(xdut.TN)={tn_start} v(TRIM)={vcm + trim_shift}
 
 * ACCURACY
 * At the default tolerances the regeneration is under-resolved, and with a 100 ps step the trip
-* point of the symmetric schematic came out 3.3 mV off zero at tt. With these tolerances it
-* agrees with a 2 ps step within one bisection step at tt, ss_cold and ff_hot, while the step
-* may still grow to 1 ns between clock edges. Against the deck's converged reference
-* (doc/ci_time.rst, Accuracy of bench cal) they still read the ends of the trim up to 0.29 mV
-* off and decision time up to 1.6 % short; tests/accuracy.py compares every sign-off run with it.
+* point of the symmetric schematic came out 3.3 mV off zero at tt. The cycles that only move the
+* trim (resets, and stages of more than 16 pump or reset cycles) run at these tolerances. Every
+* bisection, single pump step, refresh, decision time and energy runs at the tight ones of the
+* control section, in transients restarted from TP, TN and TRIM. Against the deck's converged
+* reference (doc/ci_time.rst, Accuracy of bench cal) the loose setting alone read the ends of the
+* trim up to 0.29 mV off, and pumping at reltol=1e-3 moved the calibrations near the ends by up
+* to 0.7 mV. tests/accuracy.py compares every sign-off run with the reference.
 .option trtol=1 reltol=3e-4
 
 .control
@@ -90,6 +93,14 @@ let period = 10n
 let first_edge = 2n
 let control_delay = 4n
 let read_delay = 9n
+
+* TOLERANCES
+let loose_reltol = 3e-4
+let loose_trtol = 1
+let loose_step = 1n
+let tight_reltol = 3e-5
+let tight_trtol = 1
+let tight_step = 1n
 
 * BISECTION
 * After the two edges, a stage whose held input lies inside the bracket probes that input
@@ -105,41 +116,40 @@ let window = 4m
 * and then bisects the trip point with CAL low. The end column holds the input 2 mV inside the
 * trip point at the top (1) or bottom (-1) end of the trim range instead. keep saves TP and TN,
 * and restart starts a new transient from them, both moved up (1) or down (-1) by dTCM.
-* mid_trim and coarse_down are reset for 1.2 us, eight time constants of the reset path at its
-* slowest point of the ranges (ss, -40 C, 1.62 V, VTRIM 0.95 V, bench reset), so that the
-* calibrated trim they follow leaves less than the bisection's resolution. fine_up, fine_down and
-* coarse_up each take one step from the trim that the stage before left, and each step is read
-* against that stage's trip point. A calibration that only needs a start near mid-trim is reset
-* for 200 ns, or 500 ns after an end. At power-up RST is high from time 0, so 49 reset cycles hold
-* it for 506 ns. coarse_up and to_top together make 64 coarse cycles from mid-trim, as do
-* coarse_down and to_bottom.
+* mid_trim and coarse_down (the mid column) start a new transient with TP and TN at VTRIM and
+* RST high, which RST releases at the first test or pump cycle, so no calibrated trim is left on
+* them whatever the corner. fine_up, fine_down and coarse_up each take one step from the trim
+* that the stage before left, and each step is read against that stage's trip point. A
+* calibration that only needs a start near mid-trim is reset for 200 ns, or 500 ns after an end.
+* At power-up RST is high from time 0, so 49 reset cycles hold it for 506 ns. coarse_up and
+* to_top together make 64 coarse cycles from mid-trim, as do coarse_down and to_bottom.
 * The memory stages bisect the calibrated trip point of power-up again, at the same trim, with
 * every test cycle preceded by one cycle at +bracket (1) or -bracket (-1) in the before column,
 * windowed around the trip point of power-up.
 let inside = 2m
 let vcm_up = vcm + dvcm
 let vcm_down = vcm - dvcm
-*                            reset  cal  fast  input   common        end   keep  restart  before
-compose power_up     values  49     64   16    0       $&vcm         0     0     0        0
-compose memory_up    values  0      0    0     0       $&vcm         0     0     0        1
-compose memory_down  values  0      0    0     0       $&vcm         0     0     0        (-1)
-compose mid_trim     values  120    0    0     0       $&vcm         0     0     0        0
-compose fine_up      values  0      1    0     0.2     $&vcm         0     0     0        0
-compose fine_down    values  0      1    0     (-0.2)  $&vcm         0     0     0        0
-compose coarse_up    values  0      1    1     0.2     $&vcm         0     0     0        0
-compose to_top       values  0      63   63    0.2     $&vcm         0     0     0        0
-compose from_top     values  0      64   16    0       $&vcm         0     0     0        0
-compose coarse_down  values  120    1    1     (-0.2)  $&vcm         0     0     0        0
-compose to_bottom    values  0      63   63    (-0.2)  $&vcm         0     0     0        0
-compose from_bottom  values  0      64   16    0       $&vcm         0     1     0        0
-compose common_up    values  0      0    0     0       $&vcm_up      0     0     0        0
-compose common_down  values  0      0    0     0       $&vcm_down    0     0     0        0
-compose common_low   values  20     64   16    0       $&vcm_low     0     0     0        0
-compose common_high  values  20     64   16    0       $&vcm_high    0     0     0        0
-compose near_top     values  20     64   16    0       $&vcm         1     0     0        0
-compose near_bottom  values  50     64   16    0       $&vcm         (-1)  0     0        0
-compose refresh_up   values  0      8    0     0       $&vcm         0     0     1        0
-compose refresh_down values  0      8    0     0       $&vcm         0     0     (-1)     0
+*                            reset  cal  fast  input   common        end   keep  restart  before  mid
+compose power_up     values  49     64   16    0       $&vcm         0     0     0        0        0
+compose memory_up    values  0      0    0     0       $&vcm         0     0     0        1        0
+compose memory_down  values  0      0    0     0       $&vcm         0     0     0        (-1)     0
+compose mid_trim     values  0      0    0     0       $&vcm         0     0     0        0        1
+compose fine_up      values  0      1    0     0.2     $&vcm         0     0     0        0        0
+compose fine_down    values  0      1    0     (-0.2)  $&vcm         0     0     0        0        0
+compose coarse_up    values  0      1    1     0.2     $&vcm         0     0     0        0        0
+compose to_top       values  0      63   63    0.2     $&vcm         0     0     0        0        0
+compose from_top     values  0      64   16    0       $&vcm         0     0     0        0        0
+compose coarse_down  values  0      1    1     (-0.2)  $&vcm         0     0     0        0        1
+compose to_bottom    values  0      63   63    (-0.2)  $&vcm         0     0     0        0        0
+compose from_bottom  values  0      64   16    0       $&vcm         0     1     0        0        0
+compose common_up    values  0      0    0     0       $&vcm_up      0     0     0        0        0
+compose common_down  values  0      0    0     0       $&vcm_down    0     0     0        0        0
+compose common_low   values  20     64   16    0       $&vcm_low     0     0     0        0        0
+compose common_high  values  20     64   16    0       $&vcm_high    0     0     0        0        0
+compose near_top     values  20     64   16    0       $&vcm         1     0     0        0        0
+compose near_bottom  values  50     64   16    0       $&vcm         (-1)  0     0        0        0
+compose refresh_up   values  0      8    0     0       $&vcm         0     0     1        0        0
+compose refresh_down values  0      8    0     0       $&vcm         0     0     (-1)     0        0
 set stages = ( power_up memory_up memory_down mid_trim fine_up fine_down coarse_up to_top from_top
 + coarse_down to_bottom from_bottom common_up common_down common_low common_high near_top
 + near_bottom refresh_up refresh_down )
@@ -176,6 +186,22 @@ let clock_on = 1
 let logic_high = 0
 let tp_kept = 0
 let tn_kept = 0
+let trim_kept = 0
+* Every variable of the stage loop is made here too, because a bisection may restart.
+foreach name row moving restart_input reset_cycles pump_cycles fast_cycles level common end_trip toward_mid first_test test settle previous finished bracketed windowed
+  let $name = 0
+end
+foreach name step priming tested want_rst want_cal want_fast control_time setting decision want_clock clock_low index decide_high low high trip max_step
+  let $name = 0
+end
+let row = power_up
+let tolerance = 1
+let restart_to = 0
+let restart_tp = 0
+let restart_tn = 0
+let restart_trim = 0
+let restart_rst = 0
+let restart_input = 0
 
 * STOPS
 * Every transient must reach the time that it was stopped for, within 1 ps of rounding. One that
@@ -195,26 +221,36 @@ let logic_high = v(VDD)[length(time) - 1]
 foreach stage $stages
   let row = $stage
 
-  * RESTART
-  * reset puts every source back to its netlist value, so RST is taken low again before the
-  * transient. The DC solution leaves the SR latch metastable, and the first cycle only sets it.
+  * RESTARTS
+  * A stage that drives the trim for more than 16 cycles starts a loose transient from the trim
+  * that the stage before left, and its bisection a tight one.
+  let moving = ((row[0] + row[1]) gt 16) and (row[7] eq 0) and (row[9] eq 0)
+  let restart_to = 0
+  let restart_input = row[3]
+  if moving and (tolerance eq 2)
+    let restart_to = 1
+    let restart_tp = v(xdut.TP)[length(time) - 1]
+    let restart_tn = v(xdut.TN)[length(time) - 1]
+    let restart_trim = v(TRIM)[length(time) - 1]
+    let restart_rst = 0
+  end
   if row[7] ne 0
+    let restart_to = 2
     let tp_start = tp_kept + row[7] * dtcm
     let tn_start = tn_kept + row[7] * dtcm
-    alterparam tp_start = $&tp_start
-    alterparam tn_start = $&tn_start
-    reset
-    alter vrst dc = 0
-    let rst_on = 0
-    let cal_on = 0
-    let fast_on = 0
-    let clock_on = 1
-    let cycle = 0
-    let read_time = first_edge + read_delay
-    delete all
-    stop when time ge $&read_time
-    tran 100p $&tran_stop 0 1n
-    let short_stops = short_stops + (time[length(time) - 1] lt read_time - 1p)
+    let restart_tp = tp_start
+    let restart_tn = tn_start
+    let restart_trim = trim_kept
+    let restart_rst = 0
+    let restart_input = 0
+  end
+  if row[9] ne 0
+    let restart_to = 2
+    let restart_tp = row[4]
+    let restart_tn = row[4]
+    let restart_trim = row[4]
+    let restart_rst = 1
+    let restart_input = 0
   end
 
   * HELD INPUT AND COMMON MODE
@@ -248,6 +284,44 @@ foreach stage $stages
   let step = 0
   let priming = 0
   while finished eq 0
+
+    * RESTART
+    * TRIM restarts where it was kept, because the storage capacitors hold TP and TN against it
+    * and the 500 Ohm source leaves it 2 mV under VTRIM while the comparator runs. reset puts
+    * every source back to its netlist value, so the pins, the common mode and the input are
+    * set again before the transient. The DC solution leaves the SR latch metastable,
+    * and the first cycle only sets it.
+    if restart_to ne 0
+      alterparam tp_start = $&restart_tp
+      alterparam tn_start = $&restart_tn
+      let trim_shift = restart_trim - vcm
+      alterparam trim_shift = $&trim_shift
+      reset
+      let tolerance = restart_to
+      if tolerance eq 2
+        option reltol=$&tight_reltol trtol=$&tight_trtol
+        let max_step = tight_step
+      else
+        option reltol=$&loose_reltol trtol=$&loose_trtol
+        let max_step = loose_step
+      end
+      let setting = restart_rst * logic_high
+      alter vrst dc = $&setting
+      alter vcm dc = $&common
+      alter vtrim dc = $&common
+      alter vdiff dc = $&restart_input
+      let rst_on = restart_rst
+      let cal_on = 0
+      let fast_on = 0
+      let clock_on = 1
+      let cycle = 0
+      let read_time = first_edge + read_delay
+      delete all
+      stop when time ge $&read_time
+      tran 100p $&tran_stop 0 $&max_step
+      let short_stops = short_stops + (time[length(time) - 1] lt read_time - 1p)
+      let restart_to = 0
+    end
 
     * NEXT INPUT
     * In a memory stage the cycles from the first test on alternate between a priming cycle at
@@ -357,6 +431,17 @@ foreach stage $stages
         end
         let test = test + 1
       end
+
+      * The first test has RST and CAL low and the pump idle, so the bisection goes on from here
+      * at the tight tolerances.
+      if moving and (step eq first_test)
+        let restart_to = 2
+        let restart_tp = v(xdut.TP)[length(time) - 1]
+        let restart_tn = v(xdut.TN)[length(time) - 1]
+        let restart_trim = v(TRIM)[length(time) - 1]
+        let restart_rst = 0
+        let restart_input = tested
+      end
     end
   end
 
@@ -377,6 +462,7 @@ foreach stage $stages
   if row[6] ne 0
     let tp_kept = v(xdut.TP)[length(time) - 1]
     let tn_kept = v(xdut.TN)[length(time) - 1]
+    let trim_kept = v(TRIM)[length(time) - 1]
   end
 end
 

@@ -38,7 +38,10 @@ def deck(folder, out, reltol, trtol, step, stages):
     text = (folder / "run.sp").read_text()
     text = substitute(text, r"^\.option trtol=\S+ reltol=\S+$", f".option trtol={trtol} reltol={reltol}")
     text = substitute(text, r"^(tran 100p \$&tran_stop 0 )\S+( uic)$", rf"\g<1>{step}\2")
-    text = substitute(text, r"^(\s*tran 100p \$&tran_stop 0 )1n$", rf"\g<1>{step}")
+    for kind in ("loose", "tight"):
+        text = substitute(text, rf"^(\s*let {kind}_reltol = )\S+$", rf"\g<1>{reltol}")
+        text = substitute(text, rf"^(\s*let {kind}_trtol = )\S+$", rf"\g<1>{trtol}")
+        text = substitute(text, rf"^(\s*let {kind}_step = )\S+$", rf"\g<1>{step}")
     # A cut list set just before the state, as a cheap run that made the folder left it.
     text = re.sub(r"(?m)^set stages = \([^)]*\)\n(?=let cycles = 1$)", "", text)
     if stages:
