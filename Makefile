@@ -28,16 +28,16 @@ netlist:
 gds:
 	$(foreach kit,$(LAYOUT_KITS),$(PYTHON) -m rotrim.block.comparator_layout $(kit) &&) true
 
-# signoff runs every configuration, then compares bench cal's figures at tt, ss_cold, ff_hot and
-# three samples, from the logs of the sign-off run, with the deck's converged reference
-# (doc/ci_time.rst, Accuracy of bench cal).
+# signoff runs every configuration, then compares the figures of benches cal and cases, from the
+# logs of the sign-off run, with their converged reference (doc/ci_time.rst, Accuracy of the
+# benches).
 signoff: setup gds
 	mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config | tee build/signoff_$$(basename $$config .toml).txt || status=1; \
 	done; \
-	$(PYTHON) tests/accuracy.py tests/cases/cal_reference.csv build/signoff/comparator_sky130/spec/cal signoff/pending \
+	$(PYTHON) tests/accuracy.py tests/cases/comparator_reference.csv build/signoff/comparator_sky130/spec signoff/pending \
 		| tee build/accuracy_sky130.txt || status=1; \
 	exit $$status
 
@@ -45,13 +45,14 @@ test: setup
 	$(PYTHON) -m pytest -q
 	$(MAKE) signoff
 
-# The grid of the ranges' ends outside CI: bench cal at every non-typical process corner, both
-# supply and temperature ends and both ends of the common-mode range, bench hold at its 85 C
+# The grid of the ranges' ends outside CI: benches cal and cases at every non-typical process
+# corner, both supply and temperature ends and both ends of the common-mode range, bench hold at its 85 C
 # half, bench reset over all of it, and bench cal with the passives against the transistors at
 # the two extreme corners. A missed row ends signoff sim with status 1, so each run goes on to the
 # next and make reports the status as ignored.
 crossings: setup gds
 	-signoff sim benches/comparator/crossings.toml cal --corner $(GRID) --at vcm=0.95,1.05 --samples 0 -j $(JOBS) --out build/crossings/cal
+	-signoff sim benches/comparator/crossings.toml cases --corner $(GRID) --at vcm=0.95,1.05 --samples 0 -j $(JOBS) --out build/crossings/cases
 	-signoff sim benches/comparator/crossings.toml hold --corner $(HOT) --at vcm=0.95,1.05 --samples 0 -j $(JOBS) --out build/crossings/hold
 	-signoff sim benches/comparator/crossings.toml reset --corner $(GRID) --at vcm=0.95,1.05 --samples 0 -j $(JOBS) --out build/crossings/reset
 	signoff sim benches/comparator/crossings.toml cal --corner $(PASSIVES) --at vcm=0.95,1.05 --samples 0 -j $(JOBS) --out build/crossings/passives

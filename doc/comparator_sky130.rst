@@ -512,7 +512,7 @@ point, which is still to run.
 Two more are met by under 5 %: the energy of 296.1 fJ at fs, 85 C, 1.95 V, VCM 1.05 V (1.3 %)
 and the fine step of 0.491 mV at sf, -40 C, 1.95 V, VCM 0.95 V (1.9 %, 0.513 mV before the
 change). The decision time at ss_cold with VCM 0.95 V, 2.88 ns before the change, now reads
-2.69 ns, 10 % under the row (Decision time, below). Each missed point stands in ``signoff/pending`` under ``corners:comparator``, and issue
+2.69 ns, 10 % under the row (Decision time, below). Each missed point stands in ``signoff/pending`` under ``corners:comparator_sky130``, and issue
 23 mends the design there and makes the worst point of each row a row of the project's own. The
 rows of ``signoff/comparator_sky130.toml`` at ff, 85 C, 1.62 V, at ff, -40 C, 1.95 V and at the
 common-mode ends of ss_cold and ff_hot are what CI holds of the grid today.
@@ -1131,7 +1131,7 @@ bench (its ``make mc`` folder with the deck spliced in, ngspice under signoff's 
 span reads 28.79 mV, so that miss is the circuit's.
 
 The table and list above are of the deck before. Of their rows, trim_range_mc at ss_cold stands
-in ``signoff/pending`` under ``corners:comparator``. The steps are met at both
+in ``signoff/pending`` under ``corners:comparator_sky130``. The steps are met at both
 corners: the fine step reaches 0.415 mV at ss_cold and 0.439 mV at ff_hot, and the step ratio
 19.6 and 25.9. The review's own draw, read with the 200 ns resets, had missed fine_step_mc in
 23 of 40 samples at ss_cold, up to 2.55 mV, and the mended bench's draw of commit ea64543 met it
@@ -1140,24 +1140,56 @@ at 0.408 mV.
 Bench
 -----
 
-Bench ``cal`` (``benches/comparator/cal.sp``) runs the whole calibration sequence in one run per
-corner and sample, as stages driven by ``stop``, ``alter`` and ``resume``. Each stop is ``stop
-when time ge T`` after ``delete all``, because ``stop when time = T`` is missed when no time point
-lands on T. The deck runs two settings in transients of their own. The cycles that only move
-the trim run at ``trtol=1`` and ``reltol=3e-4`` with a 1 ns step, because with the default
-tolerances at a 100 ps step the regeneration was under-resolved and the schematic showed a false
-3.3 mV trip point. Every bisection, single pump step, memory stage, refresh, decision time and
-energy runs at ``reltol=3e-5`` in a transient restarted from ``.ic`` of TP, TN and TRIM. Against
-the deck's converged reference (``doc/ci_time.rst``, Loose pumping, tight reading) this reads
-every figure of tt, ss_cold and ff_hot within 0.05 mV, 0.3 % of decision time and 0.2 % of
-energy. At the samples, residuals read after a calibration still stand up to 0.70 mV from the
-reference, because the loop's last decisions are marginal and flip under any change of the
-numerics, so the residual rows need that much margin. ``make signoff`` compares every sign-off
-run with the reference. Every transient must reach the time it was stopped for: one that ends
-short, as after ``Timestep too small``, leaves the run without figures, so it fails. Bench
-``hold`` (``benches/comparator/hold.sp``) drives to the top end, then holds 100 us four times from
-``.ic``: CLK parked low and high, at gmin 1e-15 and 1e-17 S. ``option gmin`` must follow
-``reset``, or ``reset`` drops it.
+The calibration benches share one circuit and one stage sequence. ``benches/comparator/bench.inc``
+holds the sources, the clock driver, the filters and the block, and
+``benches/comparator/sequence.inc`` runs a table of stages, one row each, as transients driven by
+``stop``, ``alter`` and ``resume``. Each stop is ``stop when time ge T`` after ``delete all``,
+because ``stop when time = T`` is missed when no time point lands on T. Two benches include them
+and differ only in their stage tables and figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Stages
+     - Rows
+   * - ``cal`` (``benches/comparator/cal.sp``)
+     - power-up (49 reset and 64 protocol cycles), the two memory stages, mid-trim from ``.ic``,
+       one fine and one coarse step each way, the drive to each end (64 coarse cycles) and 64
+       protocol cycles from it, then, after the calibration from the bottom end, the trip point
+       at +-15 mV of common mode and after a refresh from +-10 mV of TP and TN, and decision
+       time and energy after the refresh
+     - every locked row of cal with its ``_mc`` row, memory, residual_common_move and
+       residual_refresh with their ``_mc`` rows
+   * - ``cases`` (``benches/comparator/cases.sp``)
+     - mid-trim, 64 protocol cycles from mid-trim with decision time and energy, the two ends,
+       and an input held 2 mV inside each end, each calibration followed by +-15 mV of common
+       mode and a refresh from +-10 mV
+     - residual_near_ends, the common-mode-end rows and the crossings of the near-end residual,
+       without mismatch
+
+The residual row keeps its locked meaning, the worst of power-up and the calibrations from the
+two ends. The common-mode move and the refresh follow the calibration from the bottom end in
+every sample, because a sample with a large native offset leaves the trim far from mid-trim,
+where both move the trip point most. Bench ``cases`` runs at both ends of the common-mode range
+and at its crossing points, where the ends themselves are the subject.
+
+The cycles that only move the trim run at ``trtol=1`` and ``reltol=3e-4`` with a 1 ns step,
+because with the default tolerances at a 100 ps step the regeneration was under-resolved and the
+schematic showed a false 3.3 mV trip point. Every bisection, single pump step, memory stage,
+refresh, decision time and energy runs at ``reltol=3e-5`` in a transient restarted from ``.ic``
+of TP, TN and TRIM. ``make signoff`` compares both benches with their converged reference
+(``doc/ci_time.rst``, Short form of the benches). Residuals read after a calibration can stand
+up to 0.70 mV from the reference, because the loop's last decisions are marginal and flip under
+any change of the numerics, so the residual rows need that much margin. Every transient must
+reach the time it was stopped for. One that ends short, as after ``Timestep too small``, leaves
+the run without figures, so it fails.
+
+Bench ``hold`` (``benches/comparator/hold.sp``) resets the trim for 50 ns, drives it to the top
+end with 64 coarse cycles, then holds 100 us four times from ``.ic``: CLK parked low and high,
+at gmin 1e-15 and 1e-17 S. ``option gmin`` must follow ``reset``, or ``reset`` drops it. Until
+this landing the reset took 200 ns; TP and TN start at VTRIM from ``.ic``, and the shorter reset
+read every droop figure at tt and ff_hot within 0.02 %.
 
 The step and span figures are read against ``mid_trim``, the trip point with TP = TN = VTRIM.
 ``mid_trim`` follows the power-up calibration, and ``coarse_down`` follows the calibration from
@@ -1223,14 +1255,16 @@ ss_cold the input pair's gain follows the common mode that steeply. A threshold 
 input device acts like that plant, so a sample with a large native offset reads its steps at a
 common mode shifted by half of it, which is part of the spread of the step rows over mismatch.
 
-Each bisection first tests the two edges of the +-200 mV bracket. A stage whose held input lies
-inside the bracket then tests that input -4 mV and +4 mV, because a calibrated trip point lies a
-few steps from it, and the search ends when the bracket is narrower than 24 uV. A calibrated
-stage takes 13 decisions instead of the 18 of a plain 16-step bisection. Right after power-up,
-two memory stages bisect the calibrated trip point again at the same trim, each test preceded by
-one cycle at +200 mV or at -200 mV, windowed around the trip point of power-up. The larger
-change is ``cal.memory_mv``. Both readings come from an 8 mV window bisected to 15.6 uV, so a
-comparator without memory reads at least 7.8 uV. A mismatch sample skips
-the two calibrations at the ends of the common-mode range, which the corners cover, as the
-specification's method states. The deck learns that it runs a sample from ``MC_MM_SWITCH``,
-which ``signoff`` sets.
+Each bisection whose trip point can be guessed probes the guess -4 mV and +4 mV first: the
+held input of a calibrated stage, and for a single pump step the trip point it steps from (4 mV
+for a fine step, 16 mV for a coarse one). Only when both probes decide alike are the edges of
+the +-200 mV bracket tested. The drives to the ends test the two edges first. The search ends
+when the bracket is narrower than 24 uV, or 15.6 uV inside the window, so a calibrated stage
+takes 11 decisions and a drive 16. A stage that moves the common mode first runs four cycles at
+its held input, because VTRIM follows VCM through 500 Ohm into 25 pF and a trim far from
+mid-trim reads its trip point several mV off until it has settled.
+
+Right after power-up, two memory stages bisect the calibrated trip point again at the same trim,
+each test preceded by one cycle at +200 mV or at -200 mV, windowed around the trip point of
+power-up. The larger change is ``cal.memory_mv``. Both readings come from an 8 mV window
+bisected to 15.6 uV, so a comparator without memory reads at least 7.8 uV.

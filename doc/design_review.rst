@@ -258,3 +258,54 @@ changed plan. E1 to E7 and E9 are carried by the issues named.
        within 0.05 mV. A copy of the deck with the old resets
        (``tests/cases/cal_short_reset.patch``) must fail it. The Monte Carlo at ss_cold and
        ff_hot (``make mc``) is in ``doc/comparator_sky130.rst``
+
+Fifth review
+------------
+
+The fifth review costed the short form of the benches from measured cycles, ran bench cal with
+40 samples at ss_cold and ff_hot on the extracted netlist, and read the changed plan. F1 to F5
+are carried by the landing of the short form, the cost shortfall by ``doc/ci_time.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Case
+     - Fix in the plan
+     - Run, row or test that covers it
+   * - F1
+     - A short-form sample costs 110 to 145 s, not 90, so a kit comes to 110 to 150
+       core-minutes and two kits do not fit CI on two cores
+     - Budget rebased to 110 core-minutes a kit, the 2-core shortfall recorded with measured
+       minutes, bench tests cut to the stages they test
+     - ``doc/ci_time.rst`` (Short form of the benches): the profile by kind of cycle, the cuts,
+       the minutes of spec and faults, and ``.ci/run`` on a fresh clone on 8 cores and under
+       ``taskset -c 0,1``. The locked list refuses the pending key ``ci:two_cores``, so the
+       2-core shortfall stands in that note
+   * - F2
+     - Rows of the range cases on bench cases alone, without mismatch, would pass the three
+       earlier misses that only the tt Monte Carlo caught
+     - +-dVCM and the refresh stay in bench cal after the calibration from the bottom end, for
+       every sample, as own rows
+     - rows residual_common_move, residual_common_move_mc, residual_refresh and
+       residual_refresh_mc in ``signoff/comparator_sky130.toml``; bench cases reads both again
+       after each near-end calibration (row residual_near_ends)
+   * - F3
+     - A grid worst point of a cal figure has no bench to run on if the crossings move to
+       bench cases
+     - Each worst point runs the bench that decides its figure
+     - benches cal, cases and hold print every figure of their rows, so a crossing row names
+       the bench of its figure: the near-end crossings (residual_near_ends_low_supply,
+       residual_near_ends_fast_cold) run on bench cases, and the droop's on bench hold. The
+       grid rows themselves come with issue 23
+   * - F4
+     - A drive stopped when a cycle moves little leaves each end 0.13 to 0.18 mV short
+     - The drives stay at 64 coarse cycles
+     - benches cal and cases drive 64 coarse cycles from mid-trim (``coarse_up`` and ``to_top``
+       together in cal), and ``tests/accuracy.py`` compares trip_top_mv and trip_bottom_mv of
+       both with the converged reference on every sign-off run
+   * - F5
+     - The pending list drifts from the characterisation between landings
+     - Each landing that changes a circuit, layout or bench adds
+       corners:NAME:characterisation naming its commit
+     - the row ``corners:comparator_sky130:characterisation`` in ``signoff/pending``

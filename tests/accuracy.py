@@ -3,10 +3,16 @@ import math
 import re
 from pathlib import Path
 
-# Bench cal against its converged reference: trip-point figures in mV, decision time and energy.
+# Benches cal and cases against their converged reference: trip-point figures in mV, decision
+# time and energy.
 TRIP_MV = 0.05
 DECISION_TIME = 0.03
 ENERGY = 0.01
+
+# A case is BENCH/FOLDER, the run folder under signoff's spec folder (cal/tt_sample_23,
+# cases/ff_hot_vcm_1.05).
+CASE = re.compile(r"[a-z]\w*/\w[\w.+-]*")
+ABORTED = ("Timestep too small", "transients ended before their stop time")
 
 
 def tolerance(figure):
@@ -32,7 +38,7 @@ def number(text, where):
 
 def read_reference(path):
     """{case: {figure: value}} from the fixture, whose lines starting with # are notes; a garbled,
-    repeated or missing entry fails."""
+    repeated or missing entry, or a case not named BENCH/FOLDER, fails."""
     reference = {}
     with open(path, newline="") as stream:
         lines = [line for line in stream if not line.startswith("#")]
@@ -40,6 +46,8 @@ def read_reference(path):
             case, figure = record.get("case"), record.get("figure")
             if not case or not figure:
                 raise ValueError(f"{path}:{line}: no case or figure")
+            if not CASE.fullmatch(case):
+                raise ValueError(f"{path}:{line}: case {case!r} is not BENCH/FOLDER")
             figures = reference.setdefault(case, {})
             if figure in figures:
                 raise ValueError(f"{path}:{line}: {case} {figure} twice")
@@ -50,9 +58,14 @@ def read_reference(path):
 
 
 def read_log(path, figures):
-    """The printed value of each of `figures` in an ngspice log; a missing or repeated one fails."""
+    """The printed value of each of `figures` in an ngspice log; a missing or repeated one fails,
+    and so does a run that aborted, whatever it printed after."""
     found = {}
-    for line in Path(path).read_text().splitlines():
+    text = Path(path).read_text()
+    for mark in ABORTED:
+        if mark in text:
+            raise ValueError(f"{path}: the run aborted ({mark})")
+    for line in text.splitlines():
         match = re.match(r"^(\w+) = (\S+)$", line.strip())
         if match and match.group(1) in figures:
             if match.group(1) in found:
@@ -86,12 +99,12 @@ def misses(reference, readings):
     return found
 
 
-def compare(reference_path, runs):
-    """Reads RUNS/CASE/run.log for every case of the reference and returns (lines, misses)."""
+def compare(reference_path, spec):
+    """Reads SPEC/BENCH/FOLDER/run.log for every case of the reference and returns (lines, misses)."""
     reference = read_reference(reference_path)
     readings, lines = {}, []
     for case, figures in sorted(reference.items()):
-        log = Path(runs) / case / "run.log"
+        log = Path(spec) / case / "run.log"
         try:
             readings[case] = read_log(log, figures)
         except (OSError, ValueError) as error:
@@ -129,11 +142,16 @@ if __name__ == "__main__":
     import sys
 
     if len(sys.argv) != 4:
-        raise SystemExit("usage: python3 tests/accuracy.py REFERENCE_CSV RUNS_FOLDER PENDING")
-    lines, found = compare(sys.argv[1], sys.argv[2])
-    failing, excused, stale = verdict(found, listed_cases(sys.argv[3]))
+        raise SystemExit("usage: python3 tests/accuracy.py REFERENCE_CSV SPEC_FOLDER PENDING")
+    try:
+        cases = set(read_reference(sys.argv[1]))
+        lines, found = compare(sys.argv[1], sys.argv[2])
+        failing, excused, stale = verdict(found, listed_cases(sys.argv[3]))
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"accuracy against the reference: FAIL, cannot run: {error}") from None
     print("\n".join(lines))
     print("\n".join([f"outside: {miss}" for miss in failing] + [f"outside, listed in pending: {miss}" for miss in excused]
-                    + [f"listed in pending but within its tolerance: {case}" for case in stale]))
+                    + [f"listed in pending but within its tolerance: {case}" for case in stale if case in cases]
+                    + [f"listed in pending but no case of the reference: {case}" for case in stale if case not in cases]))
     print("accuracy against the reference:", "FAIL" if failing or stale else "met or listed")
     sys.exit(1 if failing or stale else 0)

@@ -1,28 +1,14 @@
-import shutil
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
-
 import pytest
-from test_cal_bench import DECK, DUT, DUT_LINE, ROOT, simulate
+from test_cal_bench import DECK, ROOT, Job, budget, edited, inlined, patched_deck, planted, queued, simulate, stages
 
 SHORT_RESET = ROOT / "tests" / "cases" / "cal_short_reset.patch"
-STAGES = "set stages = ( power_up mid_trim fine_up fine_down coarse_up coarse_down )"
-PLANTED_MV = (0, 15, -15)
+STAGES = ("power_up", "mid_trim", "fine_up", "fine_down", "coarse_up", "coarse_down")
+# Either sign left a trim that the short reset did not clear, the native offset reading 1.2 mV
+# short of the planted 15 mV, so the short deck runs one.
+PLANTED_MV = {"mended": (0, 15, -15), "short": (0, 15)}
 NATIVE_TOLERANCE_MV = 0.1
 STEP_TOLERANCE_MV = 0.05
 STEPS = ("fine_up_mv", "fine_down_mv", "coarse_up_mv", "coarse_down_mv")
-CORES = 3
-
-
-def patched_deck(folder, patch):
-    """The text of a copy of bench cal with `patch` applied; a patch that no longer applies fails."""
-    copy = folder / "copy"
-    (copy / "benches" / "comparator").mkdir(parents=True, exist_ok=True)
-    shutil.copy(DECK, copy / "benches" / "comparator" / "cal.sp")
-    result = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(patch)], cwd=copy,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return (copy / "benches" / "comparator" / "cal.sp").read_text()
 
 
 def disagreements(readings):
@@ -33,61 +19,45 @@ def disagreements(readings):
     that mid-trim starts from is the same whatever the input offset."""
     found = []
     base = readings[0]
-    for planted, figures in sorted(readings.items()):
-        if planted == 0:
+    for planted_mv, figures in sorted(readings.items()):
+        if planted_mv == 0:
             continue
         moved = figures["native_mv"] - base["native_mv"]
-        if not abs(moved - planted) <= NATIVE_TOLERANCE_MV:
-            found.append(f"native offset moved {moved:.3f} mV for a planted {planted} mV")
+        if not abs(moved - planted_mv) <= NATIVE_TOLERANCE_MV:
+            found.append(f"native offset moved {moved:.3f} mV for a planted {planted_mv} mV")
         for step in STEPS:
             apart = figures[step] - base[step]
             if not abs(apart) <= STEP_TOLERANCE_MV:
-                found.append(f"{step} {figures[step]:.3f} mV with {planted} mV planted, {base[step]:.3f} mV without")
+                found.append(f"{step} {figures[step]:.3f} mV with {planted_mv} mV planted, {base[step]:.3f} mV without")
     return found
 
 
-def split_offset(millivolts):
-    """An input offset of `millivolts`, half in series with each input.
-
-    A source on INP alone puts the trip point half the offset away from the common mode, and at
-    ss_cold that alone moved both coarse steps by 9 %."""
-    half = millivolts / 2
-    lines = f"voffset_p SHIFTED_P INP dc {half}m\nvoffset_n SHIFTED_N INN dc {-half}m\n"
-    return (DUT_LINE, lines + DUT.replace("INP INN", "SHIFTED_P SHIFTED_N"))
-
-
-def cut(planted):
-    # Every stage keeps its figures, so the cut list is set after they are made.
-    edits = [(r"^(\* STATE)$", STAGES + "\n\\1")]
-    if planted:
-        edits.append(split_offset(planted))
-    return edits
+def bench_runs(folder):
+    decks = {"mended": inlined(DECK.read_text()), "short": patched_deck(folder / "patch", SHORT_RESET)}
+    runs = {}
+    for name, text in decks.items():
+        for planted_mv in PLANTED_MV[name]:
+            deck = edited(text, stages(*STAGES), planted(planted_mv))
+            runs[f"{name}_{planted_mv}"] = Job(budget(deck), simulate, (deck, "ss_cold"))
+    return runs
 
 
 @pytest.fixture(scope="module")
-def readings(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("reset")
-    decks = {"mended": DECK.read_text(), "short": patched_deck(folder, SHORT_RESET)}
-    with ThreadPoolExecutor(max_workers=CORES) as pool:
-        started = {
-            (name, planted): pool.submit(simulate, folder / f"{name}_{planted}", *cut(planted),
-                                         corner="ss_cold", text=text)
-            for name, text in decks.items() for planted in PLANTED_MV
-        }
-        yield {key: future.result().values for key, future in started.items()}
+def runs(request):
+    return queued(request)
 
 
-def deck_readings(readings, name):
-    return {planted: readings[(name, planted)] for planted in PLANTED_MV}
+def deck_readings(runs, name):
+    return {planted_mv: runs[f"{name}_{planted_mv}"].result().values for planted_mv in PLANTED_MV[name]}
 
 
 # BENCH CAL AT SS_COLD
-def test_mended_deck_reads_the_same_trim_with_any_input_offset(readings):
-    assert disagreements(deck_readings(readings, "mended")) == []
+def test_mended_deck_reads_the_same_trim_with_any_input_offset(runs):
+    assert disagreements(deck_readings(runs, "mended")) == []
 
 
-def test_short_reset_is_caught(readings):
-    assert disagreements(deck_readings(readings, "short")) != []
+def test_short_reset_is_caught(runs):
+    assert disagreements(deck_readings(runs, "short")) != []
 
 
 # THE CHECK ITSELF
@@ -101,9 +71,9 @@ def test_agreement_within_the_tolerances_passes():
     assert found == []
 
 
-@pytest.mark.parametrize("planted, native", [(15, 14.61), (15, 14.39), (-15, -15.39), (-15, -15.61)])
-def test_native_offset_just_past_the_tolerance_fails(planted, native):
-    found = disagreements({0: figures(-0.5), planted: figures(native)})
+@pytest.mark.parametrize("planted_mv, native", [(15, 14.61), (15, 14.39), (-15, -15.39), (-15, -15.61)])
+def test_native_offset_just_past_the_tolerance_fails(planted_mv, native):
+    found = disagreements({0: figures(-0.5), planted_mv: figures(native)})
     assert len(found) == 1 and "native offset" in found[0]
 
 
@@ -134,3 +104,4 @@ def test_missing_or_garbled_figures_fail(broken):
     except KeyError:
         return
     assert found != []
+

@@ -28,11 +28,11 @@ xdriven CLK CLOCKIN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xdrivep CLK CLOCKIN CLOCKDRIVE CLOCKDRIVE sky130_fd_pr__pfet_01v8 w=2 l=0.15
 
 * CALIBRATION CONTROLS
-* RST for 200 ns, then CAL and FAST over exactly 64 reset phases. Both CAL edges fall in an
+* RST for 50 ns, then CAL and FAST over exactly 64 reset phases. Both CAL edges fall in an
 * evaluation phase, so no pump pulse is cut short. The holds set control_level to 0.
-vrst RST 0 pwl(0 {control_level} 200n {control_level} 200.1n 0)
-vcal CAL 0 pwl(0 0 204n 0 204.1n {control_level} 844n {control_level} 844.1n 0)
-vfast FAST 0 pwl(0 0 204n 0 204.1n {control_level} 844n {control_level} 844.1n 0)
+vrst RST 0 pwl(0 {control_level} 50n {control_level} 50.1n 0)
+vcal CAL 0 pwl(0 0 54n 0 54.1n {control_level} 694n {control_level} 694.1n 0)
+vfast FAST 0 pwl(0 0 54n 0 54.1n {control_level} 694n {control_level} 694.1n 0)
 
 * DEVICE UNDER TEST
 xdut VDD VSS CLK INP INN OUTP OUTN CAL FAST RST TRIM comparator
@@ -47,7 +47,7 @@ cloadn OUTN 0 5f
 .ic v(xdut.TP)={tp_start} v(xdut.TN)={tn_start}
 
 .control
-let drive_time = 850n
+let drive_time = 700n
 let hold_time = 100u
 let hold_step = 1u
 
@@ -63,7 +63,7 @@ let tn_change = vector(4)
 let cm_change = vector(4)
 
 * DRIVE TO THE TOP END
-tran 100p $&drive_time
+tran 100p $&drive_time 0 1n
 let last = length(time) - 1
 let tp_start_v[0] = v(xdut.TP)[last]
 let tn_start_v[0] = v(xdut.TN)[last]

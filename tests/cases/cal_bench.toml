@@ -151,20 +151,6 @@ max = 100
 unit = "cycles"
 
 [[spec]]
-name = "settle_near_top"
-figure = "cal.settle_near_top"
-min = 0
-max = 100
-unit = "cycles"
-
-[[spec]]
-name = "settle_near_bottom"
-figure = "cal.settle_near_bottom"
-min = 0
-max = 100
-unit = "cycles"
-
-[[spec]]
 name = "residual_power_up"
 figure = "cal.residual_power_up_mv"
 min = -1
@@ -186,20 +172,6 @@ max = 1000
 unit = "mV"
 
 [[spec]]
-name = "residual_near_top"
-figure = "cal.residual_near_top_mv"
-min = -1
-max = 1000
-unit = "mV"
-
-[[spec]]
-name = "residual_near_bottom"
-figure = "cal.residual_near_bottom_mv"
-min = -1
-max = 1000
-unit = "mV"
-
-[[spec]]
 name = "residual_common_up"
 figure = "cal.residual_common_up_mv"
 min = -1
@@ -214,15 +186,8 @@ max = 1000
 unit = "mV"
 
 [[spec]]
-name = "residual_common_low"
-figure = "cal.residual_common_low_mv"
-min = -1
-max = 1000
-unit = "mV"
-
-[[spec]]
-name = "residual_common_high"
-figure = "cal.residual_common_high_mv"
+name = "residual_common"
+figure = "cal.residual_common_mv"
 min = -1
 max = 1000
 unit = "mV"
@@ -237,6 +202,13 @@ unit = "mV"
 [[spec]]
 name = "residual_refresh_down"
 figure = "cal.residual_refresh_down_mv"
+min = -1
+max = 1000
+unit = "mV"
+
+[[spec]]
+name = "residual_refresh"
+figure = "cal.residual_refresh_mv"
 min = -1
 max = 1000
 unit = "mV"

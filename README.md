@@ -14,9 +14,15 @@ make test
 
 `make setup` makes `.venv` with the `rotrim` package and its pinned dependencies. `make test`
 runs the unit tests and then `signoff run` on every configuration in `signoff/`, and then
-compares bench cal's figures at tt, ss_cold, ff_hot and three mismatch samples with the deck's
-converged reference, `tests/cases/cal_reference.csv` (`tests/accuracy.py`; a case outside it
-stands in `signoff/pending` as `tests:accuracy.py:CASE`).
+compares the figures of benches cal and cases at tt, ss_cold, ff_hot, three mismatch samples and
+the common-mode ends with their converged reference, `tests/cases/comparator_reference.csv`
+(`tests/accuracy.py`; a case outside it stands in `signoff/pending` as
+`tests:accuracy.py:BENCH/CASE`).
+
+CI runs the short form of each bench. Bench cal holds the cases of the locked rows and the
+common-mode move and refresh after the calibration from the bottom end, bench cases the
+calibrations near the ends of the trim and at the ends of the common-mode range, and bench hold
+the droop.
 
 ## Sign-off
 
