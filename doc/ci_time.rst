@@ -474,3 +474,147 @@ corners, each with five or seven 64-cycle calibrations, two 63-cycle drives to t
 specification, so the budget needs fewer runs (the grid worst points replacing crossing rows,
 issue 23) or fewer cycles per case than the protocol has, and issue 22 stays open with that
 shortfall.
+
+Short form of the benches
+-------------------------
+
+Since this landing CI runs the short form of the calibration benches. Bench ``cal`` keeps the
+cases of the locked rows and, after the calibration from the bottom end, the common-mode move and
+the refresh, which have rows of their own. Bench ``cases`` holds the calibrations 2 mV inside
+each end, each followed by the common-mode move and the refresh, and the protocol at the ends of
+the common-mode range. Both include ``benches/comparator/sequence.inc``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in ``signoff run``
+     - Clock cycles a run
+   * - cal
+     - 43: tt, ss_cold, ff_hot and 40 samples at tt; 3 more for the fault on residual_offset
+     - 639 (about 1000 before)
+   * - cases
+     - 8: the three corners at VCM 0.95 and 1.05 V, and the two crossing points at ff_hot
+     - 590
+   * - hold
+     - 84: droop and droop_low_supply with their 40 samples; 2 more for the faults on
+       droop_low_supply
+     - 70 clocked cycles (85 before), then four holds of 100 us
+
+**Profile.** A copy of the tt run of each bench, with the CPU time of ngspice printed after every
+stage (``/proc`` of the ngspice process, read through ``shell``), ran on the extracted netlist
+of this landing beside the reference runs below, nine to fourteen runs on 8 cores. The seconds
+are therefore about twice those of a quiet machine, and the shares are what the table is for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stages of bench cal (tt)
+     - Cycles
+     - CPU s
+     - Share
+   * - power_up
+     - 49 reset, 64 pumping, 11 decisions
+     - 64.9
+     - 16 %
+   * - memory_up, memory_down
+     - 22 priming cycles, 22 decisions
+     - 32.8
+     - 8 %
+   * - mid_trim, fine_up, fine_down, coarse_up, coarse_down
+     - 4 single steps, 59 decisions
+     - 46.9
+     - 11 %
+   * - to_top, to_bottom
+     - 126 pumping, 32 decisions
+     - 108.4
+     - 26 %
+   * - from_top, from_bottom
+     - 128 pumping, 22 decisions
+     - 104.5
+     - 25 %
+   * - common_up, common_down
+     - 8 settling, 22 decisions
+     - 15.0
+     - 4 %
+   * - refresh_up, refresh_down
+     - 16 pumping, 22 decisions
+     - 31.2
+     - 7 %
+   * - decision time and energy
+     - 22
+     - 11.4
+     - 3 %
+   * - model load, operating point, first cycle
+     - 1
+     - 1.1
+     - 0.3 %
+
+By kind, a pumping cycle at the loose setting cost 0.64 to 0.69 s here, a decision at the tight
+setting 0.55 to 0.67 s (a restart included), a reset cycle with the clock parked about 0.29 s and
+a cycle of decision time and energy 0.52 s. The loose setting saves little per cycle, because
+the time points are where the latch regenerates and the pumps kick, which both settings
+resolve. The cases of the locked rows (power-up, mid-trim and steps, drives, calibrations from
+the ends, decision time and energy) are 81 % of a cal run, and the own rows' memory, common-mode
+and refresh stages 19 %. A run of bench ``cases`` at tt and VCM 0.95 V took 431 s in the same
+conditions, 60 % of it in its four 64-cycle runs (protocol, two drives) and the two near-end
+calibrations.
+
+**Cuts made.**
+
+- The near-end calibrations and the common-mode ends left bench ``cal``: about 360 cycles in
+  each of its 43 runs, now in 8 runs of bench ``cases``.
+- Every bisection whose trip point can be guessed probes the guess +-4 mV first. A calibrated
+  stage takes 11 decisions (13 in the deck before, 16 in a plain bisection of the bracket),
+  a single pump step 11 to 13.
+- Bench ``hold`` resets the trim for 50 ns instead of 200 ns before its drive, 15 of its 85
+  clocked cycles. TP and TN start at VTRIM from ``.ic``, and every droop figure at tt and ff_hot
+  read within 0.02 % of the longer reset (``signoff sim`` of both decks on the extracted
+  netlist). The drive before the holds runs with a 1 ns step (100 ps before), 18 s to 12 s a
+  run on a quiet machine with identical figures.
+- The storage-capacitor fault runs droop_low_supply, one hold run at ff_hot, instead of
+  fine_step, three cal runs. A quarter of the capacitance droops four times as far (0.48 mV at
+  that point), past the row's 1 mV.
+- pytest's bench tests run the stages they test: one full run of each bench, the others cut
+  to two to seven stages, three at a time from one queue.
+
+**Cuts not made.**
+
+- The drives stay at 64 coarse cycles (design review F4). The power-up reset stays at 49
+  cycles, five time constants of the reset path at ss_cold, as the protocol asks; it is 3 % of a
+  run.
+- One decision less per bisection (13 halvings instead of 14) would save about 16 decisions a
+  run, and a 1 mV window for the memory stages 8 cycles more, together about 4 %. Each leaves a
+  trip point quantised to 31 uV, so a step, the difference of two trip points, could be 31 uV
+  off before any numerical error, against the reference's 0.05 mV. The drives and the fine and
+  coarse steps of this landing already stand 0.049 mV from the reference at ss_cold and ff_hot.
+- Every own row still runs in CI (memory_mc and the ``_mc`` rows of the common-mode move and
+  the refresh need the memory, common-mode and refresh stages in every sample), and the hold's
+  84 runs are the locked droop rows and the own low-supply rows with their samples.
+
+Accuracy of the benches
+-----------------------
+
+The converged reference now covers both benches: R3 (reltol 1e-5, trtol 0.25, 0.1 ns, for the
+pumping and the reading alike) on the new stage lists, bench ``cal`` at tt, ss_cold, ff_hot and
+samples 23, 3 and 7 of the project's seeds at tt, bench ``cases`` at the three corners with VCM
+at 0.95 and 1.05 V. ``signoff sim`` of copies of both decks cut to ``mid_trim`` left each case's
+folder on the extracted netlist of this landing; ``python3 benches/comparator/ladder.py deck``
+set R3 and the full stage list, and ngspice ran the twelve decks under signoff's init, one core
+each (1506 to 1636 CPU s a cal run and 1453 to 1541 a cases run, on a loaded machine).
+``ladder.py fixture`` wrote ``tests/cases/comparator_reference.csv``.
+
+The sign-off deck against it (``tests/accuracy.py``, runs of ``signoff sim`` and of a sign-off
+run of this landing on its extracted netlist):
+
+- Bench cal at tt, ss_cold, ff_hot and sample 3: every figure within the tolerances, the
+  residuals included. The largest moves are trip_top_mv and span_mv at ss_cold and ff_hot,
+  0.049 mV (two steps of the bisection's 24 uV), decision time 0.3 % and energy 0.15 %.
+  Samples 23 and 7 are compared in every sign-off run.
+- Bench cases: every trip point read without a calibration before it within 0.049 mV, decision
+  time within 0.8 % and energy within 0.2 %. Residuals after a near-end calibration flip at two
+  points (ss_cold at VCM 1.05 V, near_top by 0.67 mV; tt at 0.95 V, near_bottom_refresh_up by
+  0.72 mV), listed in ``signoff/pending`` as before (design review E9).
+
+The reference itself misses residual_near_ends at four of its six points (1.51 to 1.73 mV), so
+that miss is the circuit's and not the reading.

@@ -244,6 +244,59 @@ before, ``signoff sim`` on the extracted netlist of commit 075b9e9), so
 5.9 um keeps 2.8 mV above the 30 mV row there and 0.5 mV below the residual row at ss_cold with
 VCM at 0.95 V.
 
+Since the short form of the benches, bench ``cases`` follows each near-end calibration with the
+common-mode move and the refresh, which bench ``cal`` reads only after the calibration from the
+bottom end. The refresh from -10 mV of both trim nodes then leaves 1.3 to 2.1 mV near the ends,
+against 0.05 to 0.73 mV after the calibrations themselves and 0.16 mV after the same refresh at
+tt in bench ``cal`` (``signoff sim`` of bench ``cases`` on the extracted netlist of that
+landing, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Largest residual near the ends (mV)
+     - Case
+     - Cycles to the first reversal, top and bottom
+   * - tt, VCM 0.95 V
+     - 1.711
+     - refresh from -10 mV near the top end
+     - 43, 41
+   * - tt, VCM 1.05 V
+     - 1.336
+     - refresh from -10 mV near the top end
+     - 36, 33
+   * - ss_cold, VCM 0.95 V
+     - 1.695
+     - refresh from -10 mV near both ends
+     - 65, 65
+   * - ss_cold, VCM 1.05 V
+     - 1.508
+     - refresh from -10 mV near the top end
+     - 40, 39
+   * - ff_hot, VCM 0.95 V
+     - 1.492
+     - refresh from -10 mV near the bottom end
+     - 41, 33
+   * - ff_hot, VCM 1.05 V
+     - 1.648
+     - refresh from -10 mV near the bottom end
+     - 43, 31
+   * - ff, 85 C, 1.62 V
+     - 1.711
+     - refresh from -10 mV near the bottom end
+     - 31, 25
+   * - ff, -40 C, 1.95 V
+     - 2.070
+     - refresh from -10 mV near the bottom end
+     - 52, 40
+
+Near the ends the fine pump moves the trip point less a cycle, as the late first reversals show,
+so the 8 fine cycles of a refresh do not take back a 10 mV move of both trim nodes, which the
+unequal trim pair turns into a shift of the trip point there. The converged reference reads the
+same misses. The rows stand in ``signoff/pending``, and the mend belongs with the near-end
+lever of issue 23.
+
 Crossings
 ---------
 
