@@ -156,6 +156,19 @@ Each landing records the wall time of ``.ci/run`` per configuration, faults incl
        listed before passed, so its mark and row went)
      - the whole of ``.ci/run`` on the landing commit, under ``taskset -c 0,1`` with nothing else
        running, is in the landing note
+   * - short form of the benches (commit de9aa64)
+     - 8 cores, nothing else running until the faults, during which two single-core deck
+       comparisons ran on idle cores
+     - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 6.4 (244 passed, 1
+       xfailed), spec 46.3, faults 11.1; 401 CPU minutes in all (``/usr/bin/time``). SIGNOFF OPEN;
+       the accuracy check failed on sample 7's power-up residual, which commit 2dd6865 lists
+     - 64.4: over the issue's 30
+   * - short form of the benches (commit 2dd6865)
+     - 2 cores (``taskset -c 0,1``), with single-core ngspice runs on cores 2 and 3 for the
+       first 20 minutes and nothing else after
+     - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 9.4, then spec;
+       stopped at CI2_STOP
+     - CI2_RESULT
 
 Each cal run simulates about 990 clock cycles with tight tolerances (``trtol=1``,
 ``reltol=3e-4``), which the trip point needs at a 100 ps print step. The 40 mismatch samples of
@@ -361,7 +374,8 @@ one: sample 7's residual after the calibration near the bottom end, 0.242 mV wit
 flip away from it, so the residual rows need about a fine step of margin, as the fourth review's
 0.4 mV of spread (design review E9) showed.
 
-**The reference** is R3, written to ``tests/cases/cal_reference.csv`` by ``python3
+**The reference** is R3, written to ``tests/cases/cal_reference.csv`` (replaced by
+``tests/cases/comparator_reference.csv`` with the short form) by ``python3
 benches/comparator/ladder.py fixture``. ``make signoff`` runs ``tests/accuracy.py`` after
 ``signoff run`` on the logs of the six cases (trip-point figures within 0.05 mV, decision time
 within 3 %, energy within 1 %); a case with a figure outside stands in signoff/pending as
@@ -503,8 +517,9 @@ the common-mode range. Both include ``benches/comparator/sequence.inc``.
 
 **Profile.** A copy of the tt run of each bench, with the CPU time of ngspice printed after every
 stage (``/proc`` of the ngspice process, read through ``shell``), ran on the extracted netlist
-of this landing beside the reference runs below, nine to fourteen runs on 8 cores. The seconds
-are therefore about twice those of a quiet machine, and the shares are what the table is for.
+of this landing beside the reference runs below, nine to fourteen runs on 8 cores. Its 416 s are
+1.4 times the 293 s of the same run beside only one other (Cost, below), so the shares are what
+the table is for.
 
 .. list-table::
    :header-rows: 1
@@ -591,6 +606,27 @@ calibrations.
 - Every own row still runs in CI (memory_mc and the ``_mc`` rows of the common-mode move and
   the refresh need the memory, common-mode and refresh stages in every sample), and the hold's
   84 runs are the locked droop rows and the own low-supply rows with their samples.
+
+**Cost.** The 8-core ``.ci/run`` of commit de9aa64 spent 46.3 minutes in spec and 11.1 in
+faults, about 460 core-minutes of wall time with every core busy, and 401 CPU minutes in all,
+pytest included. A cal run took about 7 minutes there, eight at a time. That is the budget's 110
+core-minutes four times over, and the machine is slower than the one that measured the figures
+of the plan. The deck of commit 3e3e555 cut to ``power_up`` and ``mid_trim``, which the profile
+of b5fe53d put at 35 s, took 58 s here, and CPU seconds moved by up to half with the load on the
+other cores, so only runs side by side compare. Side by side on two otherwise idle cores, the
+tt run of bench ``cal`` took about 450 CPU s with the deck of 3e3e555 and 293 s with this one
+(stage by stage the two cost about the same, ``to_top`` 34 s against 39 s and ``from_top`` 35 s
+against 33 s, and the saving is in the stages that moved to bench ``cases``), so each cal run
+costs about 35 % less, and the spec run
+needs 43 of them, 8 runs of bench ``cases`` (each about the cost of a cal run) and 84 short hold
+runs.
+
+At the measured cost, the locked cases alone (81 % of a cal run, 43 runs) take about 300
+core-minutes on this machine, so no cut that keeps every case and the reference's tolerances
+brings spec and faults to 110 core-minutes here. The 2-core record is below: the locked list
+does not permit the pending key ``ci:two_cores`` that the issue names (``signoff lock``: "1
+pending rows are not on the locked list"), so the shortfall stands here and in the landing's
+closing note.
 
 Accuracy of the benches
 -----------------------

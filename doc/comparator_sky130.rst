@@ -987,11 +987,12 @@ link outside the core. Five findings on the extracted netlist set the layout:
 Figures
 -------
 
-From ``make signoff`` on the working tree of the loose-and-tight bench (the landing after commit
-4a6a05b), 8 cores, 2026-12-25, on the extracted netlist of the decision-time change (commit
-a5999cb), whose circuit and layout are unchanged since. VTRIM is driven through 500 Ohm with no
-capacitor at the pin. The hold figures are at 85 C with VCM and VTRIM at 1.05 V, and the
-low-supply droop at ff, 85 C, 1.62 V. Every row is met.
+From ``.ci/run`` on a fresh clone of commit de9aa64 (the short form of the benches), 8 cores,
+on the extracted netlist of the decision-time change (commit a5999cb), whose circuit and layout
+are unchanged since. VTRIM is driven through 500 Ohm with no capacitor at the pin. The hold
+figures are at 85 C with VCM and VTRIM at 1.05 V, and the low-supply droop at ff, 85 C, 1.62 V.
+Every row of bench ``cal`` and ``hold`` is met. Bench ``cases`` misses residual_near_ends
+(Calibration near the ends).
 
 .. list-table::
    :header-rows: 1
@@ -1002,10 +1003,20 @@ low-supply droop at ff, 85 C, 1.62 V. Every row is met.
      - ff_hot
      - tt, 40 samples
    * - cal.residual_mv
-     - 0.82
-     - 0.73
+     - 0.41
+     - 0.38
      - 0.59
-     - 0.29 to 1.27
+     - 0.16 to 0.65
+   * - cal.residual_common_mv
+     - 0.10
+     - 0.15
+     - 0.35
+     - 0.10 to 1.26
+   * - cal.residual_refresh_mv
+     - 0.16
+     - 0.20
+     - 0.37
+     - 0.09 to 0.66
    * - cal.settle_cycles
      - 6
      - 8
@@ -1017,15 +1028,15 @@ low-supply droop at ff, 85 C, 1.62 V. Every row is met.
      - 47.5
      - 35.2 to 48.0
    * - cal.step_mv
-     - 0.34
-     - 0.29
-     - 0.37
-     - 0.29 to 0.42
+     - 0.35
+     - 0.30
+     - 0.35
+     - 0.29 to 0.41
    * - cal.step_ratio
-     - 19.3
-     - 14.7
-     - 19.6
-     - 16.9 to 19.9
+     - 18.9
+     - 14.0
+     - 20.5
+     - 17.7 to 20.8
    * - cal.tdec_ns
      - 1.44
      - 2.58
@@ -1033,11 +1044,11 @@ low-supply droop at ff, 85 C, 1.62 V. Every row is met.
      - 1.39 to 1.53
    * - cal.energy_fj
      - 237.3
-     - 187.5
-     - 292.1
+     - 187.4
+     - 292.2
      - 234.7 to 239.6
    * - cal.memory_mv
-     - 0.008
+     - 0.023
      - 0.008
      - 0.023
      - 0.008 to 0.039
@@ -1049,30 +1060,23 @@ low-supply droop at ff, 85 C, 1.62 V. Every row is met.
    * - hold.droop_mv at 1.62 V (ff only)
      -
      -
-     - 0.486
-     - 0.440 to 0.565 at ff
-   * - native offset (mV, information)
-     - -0.71
-     - -0.49
-     - -0.63
-     - -22.6 to 22.3
+     - 0.484
+     - 0.434 to 0.558 at ff
 
-The rows of the crossings read, in the same run: residual 0.65 mV at ff, 85 C, 1.62 V and 0.74 mV
-at ff, -40 C, 1.95 V; at VCM 0.95 V and 1.05 V, residual 0.88 and 0.77 mV at ss_cold and 0.52 and
-0.60 mV at ff_hot, decision time 2.70 and 2.49 ns at ss_cold, and energy 289.4 and 295.2 fJ at
-ff_hot. Against the sign-off deck before (reltol 3e-4 throughout, commit 4a6a05b), decision time
-reads 0.5 to 1.3 % longer, as the reference predicted (``doc/ci_time.rst``, Accuracy of bench
-cal), energy moves by at most 1.7 fJ (ff_hot), the span at ss_cold and ff_hot reads 0.10 and
-0.13 mV shorter, and the step ratio up to 0.8 higher. The ends of the trim are now read within
-0.05 mV of the reference.
+Bench ``cases`` at the ends of the common-mode range (VCM and VTRIM at 0.95 and 1.05 V) reads
+residuals after the protocol from mid-trim of 0.46 and 0.32 mV at tt, 0.12 and 0.10 mV at
+ss_cold and 0.09 and 0.52 mV at ff_hot, decision time 2.70 and 2.48 ns at ss_cold and energy
+289.5 and 295.2 fJ at ff_hot. Near the ends of the trim it reads 1.34 to 1.71 mV at the corners,
+1.71 mV at ff, 85 C, 1.62 V and 2.07 mV at ff, -40 C, 1.95 V, each after the refresh from
+-10 mV.
 
-The fine step is met in every sample (at most 0.424 mV), and so is the memory, 0.039 mV at most
-(sample 11). With the deck before, sample 35 read 0.258 mV and samples 1 and 29 0.133 mV, and
-copies of those decks read 0.008 mV at ``reltol=1e-4``: those misses were the reading of the
-trip point at ``reltol=3e-4``, which the memory stages no longer use. The residual of sample 23
-reads 1.27 mV against 0.84 mV before and 1.23 mV at the reference. It is read after a
-calibration, whose last decisions flip under any change of the numerics, so the residual rows
-keep a fine step or two of margin.
+Against the loose-and-tight bench before (the landing after commit 4a6a05b), span, decision time
+and energy at the three corners read the same within 0.1 mV, 0.01 ns and 0.1 fJ. The steps move
+by one quantum of the bisection (15.6 uV), which moves the step ratio by up to 0.9 (ff_hot, 19.6
+to 20.5). The residual row now holds only its locked cases, so the sample range moved from
+0.29 to 1.27 mV to 0.16 to 0.65 mV. The largest residual after the common-mode move, 1.26 mV,
+is sample 23, whose native offset is -22.6 mV. The memory is met in every sample, 0.039 mV at
+most (sample 11).
 
 The block measures 8965 um2, most of it the two 39 um storage capacitors. The specification's
 stretch row for area (2500 um2) gates nothing, so its bound stands as a goal in
@@ -1081,22 +1085,23 @@ stretch row for area (2500 um2) gates nothing, so its bound stands as a goal in
 The common-mode drift in hold is -0.21 mV per 100 us at tt and -0.36 mV at ff and 1.62 V with
 VCM at 1.05 V (3.6 V/s), so with dTCM = 10 mV T_full is about 2.8 ms at 85 C.
 
-In the same CI run the fault ``storage_cap_quarter`` is caught by the fine step (1.02 to
-1.32 mV), and ``input_w_half`` by the residual (18.2 to 30.6 mV), because its native offset lies
-beyond the clamped range. ``storage_switch_min_l`` sets every storage switch at the kit's
-minimum length and is caught by the low-supply droop, 5.53 mV against 1 mV. With the quartered
-storage capacitors the VTRIM capacitor no longer fits under the plates, so in that copy it
-stands on the pump capacitors' row and rises above them.
+In the same CI run each fault is caught by the cheapest row that catches it. ``storage_cap_quarter``
+droops 1.72 mV at ff, 85 C, 1.62 V against the row's 1 mV, ``input_w_half`` reads a residual
+of 16.0 to 26.5 mV, because its native offset lies beyond the clamped range, and
+``storage_switch_min_l``, every storage switch at the kit's minimum length, droops 5.53 mV.
+With the quartered storage capacitors the VTRIM capacitor no longer fits under the plates, so in
+that copy it stands on the pump capacitors' row and rises above them.
 
 The review's random fault draw left four single-device edits uncaught. Run again with benches
-cal and hold on this landing's schematic at tt (``signoff sim`` with the edited netlist), each
-meets every row. An N-side coarse storage
-or precharge NMOS at half width leaves the steps as they are and the residual within 0.11 mV of
-the unedited 0.51 mV, because the PMOS of the same gate carries the charge. An NMOS latch device at 0.42 um moves the native offset from
--0.01 to -0.71 mV, which calibration removes. A store NAND without its pulse_late PMOS leaves
-store_b floating high for two inverter delays of every pump cycle. No bench row should be relied
-on for that, so ``tests/test_comparator_logic.py`` drives every static gate output of the
-committed netlist through every input state, and it names store_b when that device is removed.
+cal and hold on the schematic of an earlier landing at tt (``signoff sim`` with the edited
+netlist), each met every row. An N-side coarse storage or precharge NMOS at half width leaves
+the steps as they are and the residual within 0.11 mV of the unedited 0.51 mV, because the PMOS
+of the same gate carries the charge. An NMOS latch device at 0.42 um moves the native offset
+from -0.01 to -0.71 mV, which calibration removes. A store NAND without its pulse_late PMOS
+leaves store_b floating high for two inverter delays of every pump cycle. No bench row should
+be relied on for that, so ``tests/test_comparator_logic.py`` drives every static gate output of
+the committed netlist through every input state, and it names store_b when that device is
+removed.
 
 Monte Carlo at the corners
 --------------------------
@@ -1232,7 +1237,7 @@ because with the default tolerances at a 100 ps step the regeneration was under-
 schematic showed a false 3.3 mV trip point. Every bisection, single pump step, memory stage,
 refresh, decision time and energy runs at ``reltol=3e-5`` in a transient restarted from ``.ic``
 of TP, TN and TRIM. ``make signoff`` compares both benches with their converged reference
-(``doc/ci_time.rst``, Short form of the benches). Residuals read after a calibration can stand
+(``doc/ci_time.rst``, Accuracy of the benches). Residuals read after a calibration can stand
 up to 0.70 mV from the reference, because the loop's last decisions are marginal and flip under
 any change of the numerics, so the residual rows need that much margin. Every transient must
 reach the time it was stopped for. One that ends short, as after ``Timestep too small``, leaves

@@ -226,7 +226,8 @@ changed plan. E1 to E7 and E9 are carried by the issues named.
      - A converged reference of bench ``cal``, the cost cut against it, grid points that
        replace crossing rows
      - ``doc/ci_time.rst`` (Accuracy of bench cal, Loose pumping, tight reading, Cost against the
-       budget) and the fixture ``tests/cases/cal_reference.csv``, which ``make signoff`` compares
+       budget) and the fixture ``tests/cases/cal_reference.csv`` (``comparator_reference.csv`` since
+       the short form), which ``make signoff`` compares
        with every sign-off run. Bench ``cal`` pumps at the loose setting and reads at
        ``reltol=3e-5`` in restarted transients, and meets the reference at the three corners; at
        the three samples residuals after a calibration still flip by up to 0.70 mV (listed in

@@ -8,8 +8,8 @@
 spice folder) with every tolerance of the bench set to one setting and its full stage list, or
 the stages given, to be run there with `ngspice -b run.sp`. `fixture` writes the figures that
 those runs printed, each case named BENCH/FOLDER as in signoff's spec folder:
-tests/cases/cal_reference.csv is its output for the R3 runs of doc/ci_time.rst (Accuracy of
-bench cal). `table` prints how far each case's figures moved between neighbouring settings,
+tests/cases/comparator_reference.csv is its output for the R3 runs of doc/ci_time.rst
+(Accuracy of the benches). `table` prints how far each case's figures moved between neighbouring settings,
 each setting a folder of case folders.
 """
 import csv
