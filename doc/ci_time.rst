@@ -166,9 +166,13 @@ Each landing records the wall time of ``.ci/run`` per configuration, faults incl
    * - short form of the benches (commit 2dd6865)
      - 2 cores (``taskset -c 0,1``), with single-core ngspice runs on cores 2 and 3 for the
        first 20 minutes and nothing else after
-     - the whole of ``.ci/run`` on a fresh clone with an empty HOME: pytest 9.4, then spec;
-       stopped at CI2_STOP
-     - CI2_RESULT
+     - the whole of ``.ci/run`` on a fresh clone with an empty HOME: setup and layout 1.1, pytest
+       9.4 (244 passed, 1 xfailed), then spec. At 120 minutes every one of the 43 cal runs had
+       ended (about 4.8 minutes each, two at a time) and 74 of the 84 hold runs; the 8 runs of
+       bench ``cases`` and the faults (3 cal runs, 2 hold runs and three builds) had not started,
+       and the run was stopped there, at the end of the session that made it
+     - past CI's hard 120; about 155 projected from the measured runs (cases about 20 minutes,
+       faults about 13). The specification's 60 and the issue's 75 are not met
 
 Each cal run simulates about 990 clock cycles with tight tolerances (``trtol=1``,
 ``reltol=3e-4``), which the trip point needs at a 100 ps print step. The 40 mismatch samples of
@@ -621,8 +625,13 @@ costs about 35 % less, and the spec run
 needs 43 of them, 8 runs of bench ``cases`` (each about the cost of a cal run) and 84 short hold
 runs.
 
-At the measured cost, the locked cases alone (81 % of a cal run, 43 runs) take about 300
-core-minutes on this machine, so no cut that keeps every case and the reference's tolerances
+Under ``taskset -c 0,1`` a cal run took about 4.8 minutes (290 s of CPU), against about 7
+minutes eight at a time, so the spec and faults come to about 290 core-minutes there (the
+2-core record above), and the 460 of the 8-core run include the machine's slowing with every
+core busy.
+
+At the measured cost, the locked cases alone (81 % of a cal run, 43 runs) take about 170
+core-minutes at the 2-core speed and 240 at the 8-core one, so no cut that keeps every case and the reference's tolerances
 brings spec and faults to 110 core-minutes here. The 2-core record is below: the locked list
 does not permit the pending key ``ci:two_cores`` that the issue names (``signoff lock``: "1
 pending rows are not on the locked list"), so the shortfall stands here and in the landing's
