@@ -23,7 +23,8 @@ Pins
    * - INP, INN
      - differential input, common mode 0.95 to 1.05 V
    * - OUTP, OUTN
-     - latched decision, OUTP high when INP wins
+     - latched decision, OUTP high when INP wins. Decision time and energy are met with 5 fF
+       on each output
    * - CAL
      - pumps enabled, one step in each reset phase
    * - FAST
@@ -989,8 +990,9 @@ Figures
 
 From ``.ci/run`` on a fresh clone of commit de9aa64 (the short form of the benches), 8 cores,
 on the extracted netlist of the decision-time change (commit a5999cb), whose circuit and layout
-are unchanged since. VTRIM is driven through 500 Ohm with no capacitor at the pin. The hold
-figures are at 85 C with VCM and VTRIM at 1.05 V, and the low-supply droop at ff, 85 C, 1.62 V.
+are unchanged since. VTRIM is driven through 500 Ohm with no capacitor at the pin, and each
+output is loaded by 5 fF. The hold figures are at 85 C with VCM and VTRIM at 1.05 V, and the
+low-supply droop at ff, 85 C, 1.62 V.
 Every row of bench ``cal`` and ``hold`` is met. Bench ``cases`` misses residual_near_ends
 (Calibration near the ends).
 
@@ -1017,7 +1019,8 @@ Every row of bench ``cal`` and ``hold`` is met. Bench ``cases`` misses residual_
      - 0.20
      - 0.37
      - 0.09 to 0.66
-   * - cal.settle_cycles
+   * - cal.settle_cycles, cycles from an end of the trim range to the first reversal of the
+       decision
      - 6
      - 8
      - 6
